@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan of ``sro_core`` went through two reviews. The first found the fifteen cases numbered 1 to 15 below, and the plan now carries a fix for each. The second, R1 to R3, came later and was worked on with the leaf cells. For each case the table gives the failing case, how badly it hurts, the fix or the reason for none, and the test or run that covers it. Where that test does not exist yet, the table names the step of the plan that adds it, and signoff/pending holds the part or row that it will close.
+
+The steps of the plan are: 1 leaf cells, 2 gm/ID tables, 3 sizing engine, 4 netlist and schematic-level benches, 5 tiler and ring check, 6 sign-off of the extracted layout with the faults, 7 model proof, 8 views and datasheet, 9 corner crossings and mismatch, 10 the monitor.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The off-time hold kept the tank at VDD - VSGp, so every quad pfet went on carrying current in the off-time (about 163 uA average at tt from the off-time alone).
+     - blocks current
+     - Pfet switches tie both tank pins to VDD in the off-time and in power-down, which cuts off the whole quad. The common-mode reference is gone.
+     - regen.iavg_ua at every corner (step 6); a schematic-level run showing no quad current in the off-time (step 4). Not run yet.
+   * - 2
+     - Mid-rail quench-off switches had -0.33 to +0.27 V of overdrive over the corners, and the tank alone needs about 200 ns to fall to 1 mV.
+     - blocks release
+     - Rail-referenced pfet switches with the full 1.2 V of gate drive.
+     - release.t_1mv_ns at every corner (step 6) and the crossing run at ss and fs, -40 C (step 9). Not run yet.
+   * - 3
+     - The gain-loop search ran on a symmetric netlist with no input, so every code seemed to decay and TRIM ended at 15, about 35 % above critical.
+     - blocks sensitivity
+     - A fixed differential pulse at QUENCH rise, the envelope compared at two times in the SA window, a start at the predicted code, at most 15 steps, and a failing figure when no code decays.
+     - A bench test with one case above and one below critical, and the kept code against the engine's critical current at tt (step 4). Not run yet.
+   * - 4
+     - A ratio read from two OFF cycles has four degrees of freedom, so a true ratio of 12 fails one of 15 points with probability 0.97, and trnoise changes between runs.
+     - breaks sign-off
+     - The ratio is computed from noiseless impulse responses weighted by the .noise density; a seeded trrandom run over at least 50 OFF cycles confirms it at tt, 27 C; the noise-sizing check runs trnoise beside trrandom.
+     - The confirmation run against the computed ratio and a repeat run that agrees to the last digit (step 4). Not run yet.
+   * - 5
+     - The input current was calibrated in a state the block never reaches, which gives at least 1.4 times the input that 100 uV needs.
+     - passes sensitivity with too much input
+     - The input is 100 uV x Gp of the stated inductor, with no calibration run.
+     - A hand calculation of the injected current in the bench's test (step 4). Not run yet.
+   * - 6
+     - The startup figure read the tail reference through a device probe, which the extracted netlist renumbers, so every run would be void.
+     - breaks sign-off of startup
+     - The figure is the VDD current with QUENCH low, settled within 1 %, and a schematic-level test shows it settles no earlier than the tail reference.
+     - The startup bench at every corner (step 6) and the schematic comparison at tt (step 4). See also R1. Not run yet.
+   * - 7
+     - No corner moved the MIM, because the kit's process sections load the nominal capacitor, and a bank sized that way misses the cap-high crossing by about 5 %.
+     - blocks frequency
+     - Each corner carries res and cap (tt nominal, ss and fs high, ff and sf low); the crossings add ss with cap low and ff with cap high; the L study includes the MIM spread.
+     - The corners are in signoff/sro.limits.toml and signoff applies them. bank.error_pct at every corner (step 6) and the crossing run (step 9). Not run yet.
+   * - 8
+     - At 125 C the plan's 4.7 nH gives a ratio of about 8.6 with an SA leg of 103 uA instead of 90 uA, and 3.3 nH reaches 10 only over area and current.
+     - blocks sensitivity or current
+     - The L study runs at 125 C with every loss and the frequency offset, the budget is split from the 125 C numbers, the quad sits near an inversion coefficient of 0.2, and the fixed array may stack cap_mim_m3_2. A row out of reach after three recorded attempts stays printed as unmet.
+     - The L-study table in doc/sizing.rst (step 3); regen.ratio_100u and regen.iavg_ua at 125 C (step 6). Not run yet.
+   * - 9
+     - The 4-bit bank steps about 0.8 % in frequency, so the input can sit 1.6 MHz off the tank, which cuts the signal to about 0.76 over a 250 ns window.
+     - blocks sensitivity at some corners
+     - The engine's ratio includes sinc(pi df T), the bench picks the code as a frequency-locked loop would and drives 403.5 MHz, and the bank's off-capacitance is kept low.
+     - The engine's prediction against the bench at the worst-offset corner (steps 3 and 7). Not run yet.
+   * - 10
+     - The sign-off load with unmerged unit fingers was estimated at 58 to 136 minutes on 2 cores, against 60.
+     - breaks CI
+     - Noiseless sensitivity runs, the search started at the predicted code, at most 30 time points per RF period in regeneration runs, merged extraction if needed, and one extracted regeneration run timed before the benches are completed.
+     - The CI time on 2 and 8 cores, reported with each issue that adds simulations. The leaf-cell release adds none beyond the short step-error deck.
+   * - 11
+     - A halved quad loses about 18 % of gm/ID, and the gain loop can restore the SA level by raising TRIM, so the fault may catch nothing.
+     - breaks the faults check
+     - The design is not narrowed. The engine predicts at which corners the halved quad fails, and if none, the fault stays listed as a miss with that reason.
+     - The engine's prediction (step 3) and the fault run (step 6). Listed as part:fault:gm_width_halved.
+   * - 12
+     - Metal between the two tank rails could crash the frequency bench, which is no catch, and a short inside one unit moves the bank by one step only.
+     - breaks the faults check
+     - The short joins one unit's two tank-side terminals (TANKP and TANKN of mim_unit, both on metal3), which kills the tank, and every bench prints a failing figure when the tank does not oscillate.
+     - The two bank-short fault entries (steps 5 and 6). Listed as part:fault:bank_unit_short.
+   * - 13
+     - The gm/ID tables stopped at VSB = 0 while the quad's nfets sit about 0.25 V above the tail.
+     - degrades prediction margin
+     - The tables add VSB = 0.3 V and VDS = 1.0 V.
+     - The tables (step 2) and the model proof at all 15 points (step 7). Not run yet.
+   * - 14
+     - The noise-sizing check on a 0.5 us record has about 30 % sampling error against its 20 % tolerance.
+     - makes the check meaningless
+     - The check runs for at least 10 us.
+     - The noise-sizing test (step 4). Listed as part:bench:noise_check.
+   * - 15
+     - The plan's shares were wrong: the SA leg takes 70 % of the current at 125 C, and MIM about 80 % of the core.
+     - degrades margin
+     - The budget table was rewritten from the 125 C and MIM-corner numbers.
+     - The sizing report against the measured figures (steps 3 and 6). Not run yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The beta multiplier has a stable state at zero current. At ss, -40 C, with a start-up leg too weak to leave it, the VDD current settles at once to leakage plus the start-up current, so the startup figure reads about 0.1 us and the row passes on a dead block.
+     - passes a dead block
+     - Both startup runs also require the settled VDD current to match the conducting-state current at that corner within a stated tolerance, and print a failing time otherwise.
+     - Not built yet: the bias and the startup bench come in step 4. The rule stands in the pending row sro:spec:startup. The bench's test should weaken the start-up leg at ss, -40 C and expect a failing time.
+   * - R2
+     - Trapezoidal integration runs an LC tank slow by about (w h)^2/12, which is 0.36 % (1.5 MHz) at 30 points per RF period, so a tank 1.19 % off would read 0.82 % and pass.
+     - passes frequency
+     - The frequency figure is taken from runs with at least 100 points per RF period. Regeneration runs at coarser steps shift the input frequency by the known step error.
+     - The case holds: bench/step_error.sp runs a lossless 4.7 nH tank at 403.5 MHz and reads -0.363 % at 30 points and -0.033 % at 100 points per period, which tests/test_step_error.tcl holds against the formula. The rule stands in the pending row sro:spec:frequency until the bank bench exists (step 4).
+   * - R3
+     - At QUENCH rise the tank common mode falls about 0.5 V into up to 32 pF of bank MIM. Stiff VSS holds cost the tail about 16 pC (50 ns of the SA window at 310 uA); weak ones let the on-units' switch nodes fall to about -0.5 V and forward-bias their junctions, every cycle.
+     - costs sensitivity, risks junction forward bias
+     - The gate of mim_unit's VSS hold devices is its own port, HOLD, apart from the switch gate EN, so the bank can turn the VSS holds off while QUENCH is low and the capacitors keep their on-state charge between cycles. The settling is budgeted with the whole bank on.
+     - Not simulated yet: the bank and the quench-off come with the engine and the tiler (steps 3 to 5). The rule stands in the pending rows part:engine:sizing and part:layout:tiler.

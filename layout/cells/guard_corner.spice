@@ -1,0 +1,3 @@
+* guard_corner
+.subckt guard_corner VSS
+.ends

@@ -1,0 +1,3 @@
+* guard_segment
+.subckt guard_segment VSS
+.ends

@@ -1,0 +1,30 @@
+# nfet_01v8_lvt mirror device with series enable switch
+
+source [file join [file dirname [file normalize [info script]]] leaf.tcl]
+
+namespace eval mirror_unit {
+    variable defaults {w 2.0 l 1.0 lswitch 0.15 kit sky130A}
+}
+
+proc mirror_unit::draw {name args} {
+    variable defaults
+    set p [leaf::options mirror_unit $defaults $args]
+    leaf::kit mirror_unit [dict get $p kit]
+    set w [leaf::length mirror_unit w [dict get $p w] 0.42 10.0]
+    set l [leaf::length mirror_unit l [dict get $p l] 0.15 4.0]
+    set lswitch [leaf::length mirror_unit lswitch [dict get $p lswitch] 0.15 4.0]
+
+    # mirror gate at the source end, switch gate at the drain end
+    leaf::begin $name
+    set device [leaf::stack nfet $w [list $l $lswitch] 0 0]
+    set right [lindex [dict get $device box] 2]
+    set strap [leaf::tap psub 0 $right -270]
+
+    leaf::pin D metal1 1 signal {*}[dict get $device d]
+    leaf::pin EN metal1 2 signal {*}[dict get $device g2]
+    leaf::pin G metal1 3 signal {*}[dict get $device g1]
+    leaf::pin S metal1 4 signal {*}[dict get $device s]
+    leaf::pin B metal1 5 ground {*}$strap
+}
+
+leaf::main mirror_unit [info script]

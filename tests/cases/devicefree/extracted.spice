@@ -1,0 +1,3 @@
+* piece, extracted by Magic
+.subckt piece VSS
+.ends piece

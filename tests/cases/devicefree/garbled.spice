@@ -1,0 +1,1 @@
+VSS piece garbled

@@ -1,0 +1,2 @@
+* piece, extracted by Magic
+.subckt piece VSS

@@ -1,0 +1,3 @@
+* piece, extracted by Magic
+.subckt piece
+.ends piece

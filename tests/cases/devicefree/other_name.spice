@@ -1,0 +1,3 @@
+* other, extracted by Magic
+.subckt other VSS
+.ends other

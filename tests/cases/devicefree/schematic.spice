@@ -1,0 +1,3 @@
+* piece
+.subckt piece VSS
+.ends

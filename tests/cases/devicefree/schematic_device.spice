@@ -1,0 +1,4 @@
+* piece
+.subckt piece VSS
+R1 VSS x 10
+.ends

@@ -1,0 +1,4 @@
+.subckt piece VSS
+.ends
+.subckt piece2 VSS
+.ends

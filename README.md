@@ -1,0 +1,47 @@
+# laptanksizer
+
+laptanksizer sizes, draws and signs off a duty-cycled super-regenerative oscillator (SRO) wake-up receiver for the 402 to 405 MHz medical band on SKY130. Its first block is `sro_core`, a complementary cross-coupled LC oscillator with an off-chip inductor, an on-chip switched MIM bank and a two-step quench of its tail current. The tool is written in Tcl (tclsh, Magic Tcl and ngspice control scripts) and takes every number from the kit's models.
+
+This release holds the hand-drawn leaf cells of `sro_core`, which the tiler will place with the sizing engine's sizes. The cells, their parameters and their defaults are described in doc/cells.rst.
+
+## Getting started
+
+You need the SKY130 kit (sky130A) under `PDK_ROOT` and these tools on your PATH:
+
+| tool | used for |
+|---|---|
+| tclsh 8.6, make, patch | the build and the tests |
+| Magic | drawing the leaf cells, extraction |
+| Netgen, KLayout | LVS and DRC, through `signoff` |
+| ngspice | benches and simulation tests |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the faults |
+
+Two commands cover normal use:
+
+    make         # draws every leaf cell into build/mag/
+    make test    # runs the project's tests; the last line reads "N passed, N failed"
+
+`make` takes `PDK_ROOT` from your environment. To draw one cell at other sizes, run its script in Magic with the parameters listed in doc/cells.rst, for example:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+        layout/cells/nfet_finger.tcl -w 3.0 -l 0.25 -name nfet_w3_l025 -out build/mag </dev/null
+
+A script refuses a size it cannot draw legally, prints the reason and writes no file.
+
+## Sign-off
+
+The block is signed off by `signoff run signoff/sro.toml` (or `make signoff`). Its last line is the verdict, and only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is still on the list of open items in signoff/pending, each row with its reason. While the block is being built that list holds every row of the specification, part and fault that is not met or not built yet, so the verdict stays OPEN until all are done.
+
+The specification is fixed in signoff/sro.limits.toml, a copy of the locked file, and signoff/sro.toml includes it.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| layout/cells/ | leaf-cell scripts (Magic Tcl) and their SPICE schematics |
+| layout/ | the guard-ring assembly, later the tiler |
+| bench/ | ngspice decks |
+| signoff/ | sro.toml, the locked limits and the pending list |
+| doc/ | cells.rst, design_review.rst |
+| tests/ | the tests (`make test`), cases/, fixtures/ and faults/ |
+| .ci/run | installs, builds, tests, runs `signoff run` and prints signoff/pending |
