@@ -167,6 +167,24 @@ proc leaf::tap {kind x1 x2 top} {
     return $strap
 }
 
+# Draw a stack with its own tap gap nm below it, and an n-well around a pfet stack
+proc leaf::finger {kind w lengths gap ports} {
+    set device [leaf::stack $kind $w $lengths 0 0]
+    set right [lindex [dict get $device box] 2]
+    if {$kind eq "pfet"} {
+        dict set device b [leaf::tap nsub 0 $right -$gap]
+        leaf::rect nwell -180 [expr {-$gap - 520}] [expr {$right + 180}] [expr {$w + 180}]
+    } else {
+        dict set device b [leaf::tap psub 0 $right -$gap]
+    }
+
+    # ports as name, part of the stack and use
+    set index 0
+    foreach {name part use} $ports {
+        leaf::pin $name metal1 [incr index] $use {*}[dict get $device $part]
+    }
+}
+
 # Label a port on one rectangle
 proc leaf::pin {name layer index use x1 y1 x2 y2} {
     leaf::rect $layer $x1 $y1 $x2 $y2

@@ -16,15 +16,9 @@ proc mirror_unit::draw {name args} {
 
     # mirror gate at the source end, switch gate at the drain end
     leaf::begin $name
-    set device [leaf::stack nfet $w [list $l $lswitch] 0 0]
-    set right [lindex [dict get $device box] 2]
-    set strap [leaf::tap psub 0 $right -270]
 
-    leaf::pin D metal1 1 signal {*}[dict get $device d]
-    leaf::pin EN metal1 2 signal {*}[dict get $device g2]
-    leaf::pin G metal1 3 signal {*}[dict get $device g1]
-    leaf::pin S metal1 4 signal {*}[dict get $device s]
-    leaf::pin B metal1 5 ground {*}$strap
+    # tap 0.27 um from the diffusion (difftap.3)
+    leaf::finger nfet $w [list $l $lswitch] 270 {D d signal EN g2 signal G g1 signal S s signal B b ground}
 }
 
 leaf::main mirror_unit [info script]

@@ -14,14 +14,9 @@ proc nfet_finger::draw {name args} {
     set l [leaf::length nfet_finger l [dict get $p l] 0.15 4.0]
 
     leaf::begin $name
-    set device [leaf::stack nfet $w [list $l] 0 0]
-    set right [lindex [dict get $device box] 2]
-    set strap [leaf::tap psub 0 $right -270]
 
-    leaf::pin D metal1 1 signal {*}[dict get $device d]
-    leaf::pin G metal1 2 signal {*}[dict get $device g1]
-    leaf::pin S metal1 3 signal {*}[dict get $device s]
-    leaf::pin B metal1 4 ground {*}$strap
+    # tap 0.27 um from the diffusion (difftap.3)
+    leaf::finger nfet $w [list $l] 270 {D d signal G g1 signal S s signal B b ground}
 }
 
 leaf::main nfet_finger [info script]

@@ -16,15 +16,9 @@ proc pfet_finger::draw {name args} {
     set l [leaf::length pfet_finger l [dict get $p l] 0.35 0.35]
 
     leaf::begin $name
-    set device [leaf::stack pfet $w [list $l] 0 0]
-    set right [lindex [dict get $device box] 2]
-    set strap [leaf::tap nsub 0 $right -270]
-    leaf::rect nwell -180 -790 [expr {$right + 180}] [expr {$w + 180}]
 
-    leaf::pin D metal1 1 signal {*}[dict get $device d]
-    leaf::pin G metal1 2 signal {*}[dict get $device g1]
-    leaf::pin S metal1 3 signal {*}[dict get $device s]
-    leaf::pin B metal1 4 power {*}$strap
+    # tap 0.27 um from the diffusion (difftap.3)
+    leaf::finger pfet $w [list $l] 270 {D d signal G g1 signal S s signal B b power}
 }
 
 leaf::main pfet_finger [info script]
