@@ -15,7 +15,7 @@ proc leaf_case {script words expect folder} {
     file mkdir $folder
     set failed [catch {
         exec -ignorestderr magic -dnull -noconsole -rcfile $magicrc layout/$script.tcl \
-            -out $folder {*}$words <@ [open /dev/null] >$folder/stdout.txt 2>$folder/stderr.txt
+            -out $folder {*}$words << "" >$folder/stdout.txt 2>$folder/stderr.txt
     } result options]
     set status 0
     if {$failed} {
