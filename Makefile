@@ -20,6 +20,9 @@ build/mag/%.mag: layout/cells/%.tcl layout/cells/leaf.tcl
 	@$(MAGIC) $< -out build/mag </dev/null >build/log/$*.log 2>&1 || { tail -5 build/log/$*.log; exit 1; }
 	@echo "drew $@"
 
+# the corner draws its cuts with the segment's inset
+build/mag/guard_corner.mag: layout/cells/guard_segment.tcl
+
 build/mag/guard_ring.mag: layout/guard_ring.tcl layout/cells/guard_segment.tcl layout/cells/guard_corner.tcl layout/cells/leaf.tcl
 	@mkdir -p build/log
 	@$(MAGIC) $< -out build/mag </dev/null >build/log/guard_ring.log 2>&1 || { tail -5 build/log/guard_ring.log; exit 1; }

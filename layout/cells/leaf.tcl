@@ -173,7 +173,7 @@ proc leaf::finger {kind w lengths gap ports} {
     set right [lindex [dict get $device box] 2]
     if {$kind eq "pfet"} {
         dict set device b [leaf::tap nsub 0 $right -$gap]
-        leaf::rect nwell -180 [expr {-$gap - 520}] [expr {$right + 180}] [expr {$w + 180}]
+        leaf::rect nwell -180 [expr {-$gap - 340 - 180}] [expr {$right + 180}] [expr {$w + 180}]
     } else {
         dict set device b [leaf::tap psub 0 $right -$gap]
     }
