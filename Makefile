@@ -8,11 +8,23 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := nfet_finger pfet_finger mim_unit mirror_unit guard_segment guard_corner
 MAGS := $(CELLS:%=build/mag/%.mag) build/mag/guard_ring.mag
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells gmid tables test signoff clean
 
-all: cells
+all: cells gmid
 
 cells: $(MAGS)
+
+# regenerate the gm/ID tables into build/tables/, which signoff compares with the committed ones
+gmid: build/tables/nfet_01v8_lvt.tcl
+
+build/tables/nfet_01v8_lvt.tcl build/tables/pfet_01v8_lvt.tcl &: tables/gmid.tcl sizing/kit.tcl signoff/sro.limits.toml
+	@tclsh tables/gmid.tcl -out build/tables
+
+# take a new set of tables and figures into the repository, after a change of kit or generator
+tables: gmid
+	cp build/tables/nfet_01v8_lvt.tcl build/tables/pfet_01v8_lvt.tcl tables/
+	@mkdir -p doc/figures
+	cp build/tables/figures/gmid_nfet_01v8_lvt.png build/tables/figures/gmid_pfet_01v8_lvt.png doc/figures/
 
 # draw one leaf cell from its script
 build/mag/%.mag: layout/cells/%.tcl layout/cells/leaf.tcl
@@ -31,7 +43,7 @@ build/mag/guard_ring.mag: layout/guard_ring.tcl layout/cells/guard_segment.tcl l
 test:
 	@tclsh tests/run.tcl
 
-signoff: cells
+signoff: cells gmid
 	signoff run signoff/sro.toml
 
 clean:

@@ -44,18 +44,36 @@ proc case {name script} {
     }
 }
 
+# Fail unless a script fails with a message that holds some words
+proc expect_error {script words} {
+    if {![catch {uplevel #0 $script} message]} {
+        error "no error, expected one saying '$words'"
+    }
+    if {[string first $words $message] < 0} {
+        error "the error '$message' does not say '$words'"
+    }
+}
+
+# Take every test file, or those named on the command line
+set pattern [expr {$argc > 0 ? [lindex $argv 0] : "test_*"}]
+set tests [lsort [glob -nocomplain -directory tests $pattern.tcl]]
+if {$tests eq ""} {
+    puts "FAIL  no test file matches tests/$pattern.tcl"
+    exit 1
+}
+
 # Give each test file its own scratch folder
 set scratch [file join $root build tests]
 file delete -force $scratch
 file mkdir $scratch
 
-foreach test [lsort [glob -directory tests test_*.tcl]] {
+foreach test $tests {
     puts "== $test"
     source $test
 }
 
 dict for {name seen} $misses {
-    if {!$seen} {
+    if {!$seen && $argc == 0} {
         incr failed
         incr unlisted
         puts "FAIL  signoff/pending lists miss:$name, which no test runs"
