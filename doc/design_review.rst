@@ -81,7 +81,7 @@ First review
      - The gm/ID tables stopped at VSB = 0 while the quad's nfets sit about 0.25 V above the tail.
      - degrades prediction margin
      - The tables add VSB = 0.3 V and VDS = 1.0 V.
-     - The tables (step 2) and the model proof at all 15 points (step 7). Not run yet.
+     - The tables hold VSB 0 and 0.3 V and VDS 0.2, 0.6 and 1.0 V (step 2, doc/tables.rst). The lookup interpolates VSB at equal overdrive, and the nfet point of tests/test_gmid.tcl at VSB 0.2 V agrees with a fresh .op within 0.4 % in ID/W, gm/ID, cgg/W and vth. The model proof at all 15 points (step 7) is not run yet.
    * - 14
      - The noise-sizing check on a 0.5 us record has about 30 % sampling error against its 20 % tolerance.
      - makes the check meaningless

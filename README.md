@@ -2,7 +2,7 @@
 
 laptanksizer sizes, draws and signs off a duty-cycled super-regenerative oscillator (SRO) wake-up receiver for the 402 to 405 MHz medical band on SKY130. Its first block is `sro_core`, a complementary cross-coupled LC oscillator with an off-chip inductor, an on-chip switched MIM bank and a two-step quench of its tail current. The tool is written in Tcl (tclsh, Magic Tcl and ngspice control scripts) and takes every number from the kit's models.
 
-This release holds the hand-drawn leaf cells of `sro_core`, which the tiler will place with the sizing engine's sizes. The cells, their parameters and their defaults are described in doc/cells.rst.
+This release holds the hand-drawn leaf cells of `sro_core`, which the tiler will place with the sizing engine's sizes, and the gm/ID tables of both lvt devices at the 15 corner-temperature points, from which the engine will take every size. The cells, their parameters and their defaults are described in doc/cells.rst, and the tables and their lookup in doc/tables.rst.
 
 ## Getting started
 
@@ -13,13 +13,18 @@ You need the SKY130 kit (sky130A) under `PDK_ROOT` and these tools on your PATH:
 | tclsh 8.6, make, patch | the build and the tests |
 | Magic | drawing the leaf cells, extraction |
 | Netgen, KLayout | LVS and DRC, through `signoff` |
-| ngspice | benches and simulation tests |
+| ngspice | the gm/ID tables, benches and simulation tests |
+| gnuplot | the figures of the gm/ID tables |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the faults |
 
 Two commands cover normal use:
 
-    make         # draws every leaf cell into build/mag/
+    make         # draws every leaf cell into build/mag/ and regenerates the gm/ID tables into build/tables/
     make test    # runs the project's tests; the last line reads "N passed, N failed"
+
+To run one test file, name it: `tclsh tests/run.tcl test_gmid`.
+
+After a change of kit or of tables/gmid.tcl, `make tables` regenerates the tables and copies them and their figures into tables/ and doc/figures/ for you to commit. Sign-off fails while a committed table differs from the regenerated one.
 
 `make` takes `PDK_ROOT` from your environment. To draw one cell at other sizes, run its script in Magic with the parameters listed in doc/cells.rst, for example:
 
@@ -38,10 +43,12 @@ The specification is fixed in signoff/sro.limits.toml, a copy of the locked file
 
 | folder | contents |
 |---|---|
+| tables/ | the gm/ID generator and the generated tables |
+| sizing/ | the kit's model header and the gm/ID lookup, later the sizing engine |
 | layout/cells/ | leaf-cell scripts (Magic Tcl) and their SPICE schematics |
 | layout/ | the guard-ring assembly, later the tiler |
 | bench/ | ngspice decks |
 | signoff/ | sro.toml, the locked limits and the pending list |
-| doc/ | cells.rst, design_review.rst |
+| doc/ | cells.rst, tables.rst, design_review.rst and figures/ |
 | tests/ | the tests (`make test`), cases/, fixtures/ and faults/ |
 | .ci/run | installs, builds, tests, runs `signoff run` and prints signoff/pending |
