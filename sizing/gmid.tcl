@@ -4,6 +4,8 @@ namespace eval gmid {
     variable folder [file join [file dirname [file dirname [file normalize [info script]]]] tables]
     variable files {}
     variable tables {}
+    variable cache
+    array set cache {}
     variable quantities {id_w gm_id gds_id cgg_w vth}
     variable units {id_w uA/um gm_id 1/V gds_id 1/V cgg_w fF/um vth V}
     variable header_keys {device kit width corners temp l vds vsb vgs units}
@@ -137,7 +139,7 @@ proc gmid::load_file {path} {
             }
         }
     }
-    return [dict create header $header curves $curves cache {}]
+    return [dict create header $header curves $curves]
 }
 
 # Find a value on a grid, to 1e-9
@@ -159,8 +161,10 @@ proc gmid::grid_index {grid value} {
 proc gmid::use {device path} {
     variable files
     variable tables
+    variable cache
     dict set files $device $path
     dict unset tables $device
+    array unset cache [list $device *]
 }
 
 # Return the loaded table of a device
@@ -349,31 +353,30 @@ proc gmid::inverse {quantity value} {
 
 # Return one quantity's curve over VGS at one swept VSB, interpolated across VDS, with its slopes
 proc gmid::drain_curve {device corner temp length drain bulk quantity} {
-    variable tables
-    set table [table $device]
-    set key [list drain $corner $temp $length $drain $bulk $quantity]
-    if {[dict exists $table cache $key]} {
-        return [dict get $table cache $key]
+    variable cache
+    set key [list $device drain $corner $temp $length $drain $bulk $quantity]
+    if {[info exists cache($key)]} {
+        return $cache($key)
     }
+    set table [table $device]
     set curves [dict get $table curves]
     set vds_grid [dict get $table header vds]
     set swept [lmap point $vds_grid {
         lmap value [dict get $curves [list $corner $temp $length $point $bulk $quantity]] {forward $quantity $value}
     }]
     set values [across $vds_grid $swept $drain]
-    set result [list $values [slopes [dict get $table header vgs] $values]]
-    dict set tables $device cache $key $result
-    return $result
+    set cache($key) [list $values [slopes [dict get $table header vgs] $values]]
+    return $cache($key)
 }
 
 # Return one quantity's curve over VGS at a drain and bulk bias with its slopes, interpolated between the swept ones
 proc gmid::curve_slopes {device corner temp length drain bulk quantity} {
-    variable tables
-    set table [table $device]
-    set key [list bias $corner $temp $length $drain $bulk $quantity]
-    if {[dict exists $table cache $key]} {
-        return [dict get $table cache $key]
+    variable cache
+    set key [list $device bias $corner $temp $length $drain $bulk $quantity]
+    if {[info exists cache($key)]} {
+        return $cache($key)
     }
+    set table [table $device]
     set vgs_grid [dict get $table header vgs]
     set vsb_grid [dict get $table header vsb]
 
@@ -395,9 +398,8 @@ proc gmid::curve_slopes {device corner temp length drain bulk quantity} {
         }
         set values [across $vsb_axis $shifted $bulk_axis]
     }
-    set result [list $values [slopes $vgs_grid $values]]
-    dict set tables $device cache $key $result
-    return $result
+    set cache($key) [list $values [slopes $vgs_grid $values]]
+    return $cache($key)
 }
 
 # Return one quantity's curve over VGS at a drain and bulk bias
