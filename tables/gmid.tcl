@@ -308,6 +308,7 @@ proc gmid_gen::start {folder corner} {
     set here [pwd]
     cd $folder
     set ::env(SPICE_USERINIT_DIR) [pwd]
+
     # Without stdbuf ngspice holds its progress lines until it ends
     set pipe [open |[list stdbuf -oL ngspice -b gmid.sp 2>@1] r]
     cd $here
@@ -316,12 +317,6 @@ proc gmid_gen::start {folder corner} {
     dict set jobs $name [dict create pipe $pipe log [open [file join $folder gmid.log] w] swept 0 status running]
     fileevent $pipe readable [list gmid_gen::relay $name]
 }
-
-# Stop on an error inside an event handler rather than wait for ever
-interp bgerror {} [list apply {{message options} {
-    puts stderr "error: $message"
-    exit 1
-}}]
 
 # Copy a run's output to its log and print its progress
 proc gmid_gen::relay {name} {
@@ -416,6 +411,12 @@ proc gmid_gen::main {arguments} {
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not on PATH"
     }
+
+    # Stop on an error inside an event handler rather than wait for the run that never ends
+    interp bgerror {} [list apply {{message options} {
+        puts stderr "error: $message"
+        exit 1
+    }}]
 
     set start [clock milliseconds]
     set out [file normalize [dict get $options -out]]
