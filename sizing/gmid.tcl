@@ -190,31 +190,24 @@ proc gmid::table {device} {
     return $table
 }
 
-# Interpolate y(x) at one x by a monotone cubic (Fritsch and Carlson)
-proc gmid::pchip {xs ys x} {
-    return [cubic $xs $ys [slopes $xs $ys] $x]
-}
-
-# Return the monotone slopes at every grid point
+# Return the slopes of a monotone cubic through every grid point (Fritsch and Carlson)
 proc gmid::slopes {xs ys} {
     set count [llength $xs]
     if {$count == 1} {
         return 0.0
     }
-    if {$count == 2} {
-        set slope [expr {([lindex $ys 1] - [lindex $ys 0]) / ([lindex $xs 1] - [lindex $xs 0])}]
-        return [list $slope $slope]
+    set steps {}
+    set secants {}
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        lappend steps [expr {$x1 - $x0}]
+        lappend secants [expr {($y1 - $y0) / ($x1 - $x0)}]
     }
-    set result [list [pchip_slope $xs $ys 0]]
-    set x0 [lindex $xs 0]
-    set x1 [lindex $xs 1]
-    set y0 [lindex $ys 0]
-    set y1 [lindex $ys 1]
-    foreach x2 [lrange $xs 2 end] y2 [lrange $ys 2 end] {
-        set h0 [expr {$x1 - $x0}]
-        set h1 [expr {$x2 - $x1}]
-        set d0 [expr {($y1 - $y0) / $h0}]
-        set d1 [expr {($y2 - $y1) / $h1}]
+    if {$count == 2} {
+        return [list [lindex $secants 0] [lindex $secants 0]]
+    }
+
+    set result [list [end_slope {*}[lrange $steps 0 1] {*}[lrange $secants 0 1]]]
+    foreach h0 [lrange $steps 0 end-1] h1 [lrange $steps 1 end] d0 [lrange $secants 0 end-1] d1 [lrange $secants 1 end] {
         if {$d0 * $d1 <= 0} {
             lappend result 0.0
         } else {
@@ -222,102 +215,56 @@ proc gmid::slopes {xs ys} {
             set w1 [expr {$h1 + 2*$h0}]
             lappend result [expr {($w0 + $w1) / ($w0 / $d0 + $w1 / $d1)}]
         }
-        set x0 $x1
-        set x1 $x2
-        set y0 $y1
-        set y1 $y2
     }
-    lappend result [pchip_slope $xs $ys [expr {$count - 1}]]
+    lappend result [end_slope [lindex $steps end] [lindex $steps end-1] [lindex $secants end] [lindex $secants end-1]]
     return $result
 }
 
-# Interpolate many curves at once, where column k holds the curve at xs(k), and return the curve at x
-proc gmid::across {xs columns x} {
-    set count [llength $xs]
-    if {$count == 1} {
-        return [lindex $columns 0]
+# Return the three-point slope at one end, held to the shape of the data
+proc gmid::end_slope {h0 h1 d0 d1} {
+    set slope [expr {((2*$h0 + $h1) * $d0 - $h0 * $d1) / ($h0 + $h1)}]
+    if {$slope * $d0 <= 0} {
+        return 0.0
     }
+    if {$d0 * $d1 <= 0 && abs($slope) > 3 * abs($d0)} {
+        return [expr {3 * $d0}]
+    }
+    return $slope
+}
+
+# Return the grid interval of x and the weights of the cubic's two end values and two end slopes
+proc gmid::bracket {xs x} {
     set low [lsearch -real -sorted -increasing -bisect $xs $x]
-    set low [expr {min(max($low, 0), $count - 2)}]
+    set low [expr {min(max($low, 0), [llength $xs] - 2)}]
     set step [expr {[lindex $xs $low+1] - [lindex $xs $low]}]
     set t [expr {($x - [lindex $xs $low]) / $step}]
     set t2 [expr {$t * $t}]
     set t3 [expr {$t2 * $t}]
-    set w0 [expr {2*$t3 - 3*$t2 + 1}]
-    set w1 [expr {-2*$t3 + 3*$t2}]
-    set m0 [expr {($t3 - 2*$t2 + $t) * $step}]
-    set m1 [expr {($t3 - $t2) * $step}]
-    set result {}
-    foreach index [lsearch -all [lindex $columns 0] *] {
-        set ys [lmap column $columns {lindex $column $index}]
-        set slopes [slopes $xs $ys]
-        lappend result [expr {$w0 * [lindex $ys $low] + $w1 * [lindex $ys $low+1]
-                              + $m0 * [lindex $slopes $low] + $m1 * [lindex $slopes $low+1]}]
-    }
-    return $result
+    return [list $low [expr {2*$t3 - 3*$t2 + 1}] [expr {-2*$t3 + 3*$t2}] \
+        [expr {($t3 - 2*$t2 + $t) * $step}] [expr {($t3 - $t2) * $step}]]
 }
 
 # Evaluate the cubic through given values and slopes at one x
 proc gmid::cubic {xs ys slopes x} {
-    set count [llength $xs]
-    if {$count == 1} {
+    if {[llength $xs] == 1} {
         return [lindex $ys 0]
     }
-    set low [lsearch -real -sorted -increasing -bisect $xs $x]
-    set low [expr {min(max($low, 0), $count - 2)}]
-    set x0 [lindex $xs $low]
-    set step [expr {[lindex $xs $low+1] - $x0}]
-    set y0 [lindex $ys $low]
-    set y1 [lindex $ys $low+1]
-    set slope0 [lindex $slopes $low]
-    set slope1 [lindex $slopes $low+1]
-    set t [expr {($x - $x0) / $step}]
-    set t2 [expr {$t * $t}]
-    set t3 [expr {$t2 * $t}]
-    return [expr {(2*$t3 - 3*$t2 + 1) * $y0 + ($t3 - 2*$t2 + $t) * $step * $slope0
-                  + (-2*$t3 + 3*$t2) * $y1 + ($t3 - $t2) * $step * $slope1}]
+    lassign [bracket $xs $x] low w0 w1 m0 m1
+    return [expr {$w0 * [lindex $ys $low] + $w1 * [lindex $ys $low+1]
+                  + $m0 * [lindex $slopes $low] + $m1 * [lindex $slopes $low+1]}]
 }
 
-# Return the monotone slope at one grid point
-proc gmid::pchip_slope {xs ys index} {
-    set last [expr {[llength $xs] - 1}]
-    if {$last == 1} {
-        return [expr {([lindex $ys 1] - [lindex $ys 0]) / ([lindex $xs 1] - [lindex $xs 0])}]
+# Interpolate many curves at once, where column k holds the curve at xs(k), and return the curve at x
+proc gmid::across {xs columns x} {
+    if {[llength $xs] == 1} {
+        return [lindex $columns 0]
     }
-
-    # Take the three-point end slope, held to the shape of the data
-    if {$index == 0 || $index == $last} {
-        if {$index == 0} {
-            set h0 [expr {[lindex $xs 1] - [lindex $xs 0]}]
-            set h1 [expr {[lindex $xs 2] - [lindex $xs 1]}]
-            set d0 [expr {([lindex $ys 1] - [lindex $ys 0]) / $h0}]
-            set d1 [expr {([lindex $ys 2] - [lindex $ys 1]) / $h1}]
-        } else {
-            set h0 [expr {[lindex $xs $last] - [lindex $xs $last-1]}]
-            set h1 [expr {[lindex $xs $last-1] - [lindex $xs $last-2]}]
-            set d0 [expr {([lindex $ys $last] - [lindex $ys $last-1]) / $h0}]
-            set d1 [expr {([lindex $ys $last-1] - [lindex $ys $last-2]) / $h1}]
-        }
-        set slope [expr {((2*$h0 + $h1) * $d0 - $h0 * $d1) / ($h0 + $h1)}]
-        if {$slope * $d0 <= 0} {
-            return 0.0
-        }
-        if {$d0 * $d1 <= 0 && abs($slope) > 3 * abs($d0)} {
-            return [expr {3 * $d0}]
-        }
-        return $slope
+    set result {}
+    foreach index [lsearch -all [lindex $columns 0] *] {
+        set ys [lmap column $columns {lindex $column $index}]
+        lappend result [cubic $xs $ys [slopes $xs $ys] $x]
     }
-
-    set h0 [expr {[lindex $xs $index] - [lindex $xs $index-1]}]
-    set h1 [expr {[lindex $xs $index+1] - [lindex $xs $index]}]
-    set d0 [expr {([lindex $ys $index] - [lindex $ys $index-1]) / $h0}]
-    set d1 [expr {([lindex $ys $index+1] - [lindex $ys $index]) / $h1}]
-    if {$d0 * $d1 <= 0} {
-        return 0.0
-    }
-    set w0 [expr {2*$h1 + $h0}]
-    set w1 [expr {$h1 + 2*$h0}]
-    return [expr {($w0 + $w1) / ($w0 / $d0 + $w1 / $d1)}]
+    return $result
 }
 
 # Check that a value lies on an axis's range

@@ -188,19 +188,17 @@ proc gmid_gen::collect {folder corner_name curves_name} {
             foreach entry [instances] {
                 lassign $entry device length instance
                 foreach drain $vds {
-                    set series [lrepeat [llength $quantities] {}]
+                    set series {}
                     foreach gate $grid {
                         set values [lrange [dict get $points [list $drain $gate]] $column [expr {$column + [llength $parameters] - 1}]]
                         if {[catch {quantities $values} stored]} {
                             error "$corner_name $device L $length at VGS $gate V, VDS $drain V, VSB $bulk V, $temp C: $stored"
                         }
-                        set index 0
-                        foreach value $stored {
-                            lset series $index [concat [lindex $series $index] [list [format %.4g $value]]]
-                            incr index
+                        foreach quantity $quantities value $stored {
+                            dict lappend series $quantity [format %.4g $value]
                         }
                     }
-                    foreach quantity $quantities values $series {
+                    dict for {quantity values} $series {
                         dict set curves $device [list $corner_name $temp $length $drain $bulk $quantity] $values
                     }
                 }
