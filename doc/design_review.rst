@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``sro_core`` went through two reviews. The first found the fifteen cases numbered 1 to 15 below, and the plan now carries a fix for each. The second, R1 to R3, came later and was worked on with the leaf cells. For each case the table gives the failing case, how badly it hurts, the fix or the reason for none, and the test or run that covers it. Where that test does not exist yet, the table names the step of the plan that adds it, and signoff/pending holds the part or row that it will close.
+The plan of ``sro_core`` went through several reviews. The first found the fifteen cases numbered 1 to 15 below, and the plan now carries a fix for each. The second, R1 to R3, came later and was worked on with the leaf cells. A schematic probe of the quad on the tank then found P1 to P3, and a review of the revised plan found Q1 to Q3. For each case the table gives the failing case, how badly it hurts, the fix or the reason for none, and the test or run that covers it. Where that test does not exist yet, the table names the step of the plan that adds it, and signoff/pending holds the part or row that it will close.
 
 The steps of the plan are: 1 leaf cells, 2 gm/ID tables, 3 sizing engine, 4 netlist and schematic-level benches, 5 tiler and ring check, 6 sign-off of the extracted layout with the faults, 7 model proof, 8 views and datasheet, 9 corner crossings and mismatch, 10 the monitor.
 
@@ -56,12 +56,12 @@ First review
      - At 125 C the plan's 4.7 nH gives a ratio of about 8.6 with an SA leg of 103 uA instead of 90 uA, and 3.3 nH reaches 10 only over area and current.
      - blocks sensitivity or current
      - The L study runs at 125 C with every loss and the frequency offset, the budget is split from the 125 C numbers, the quad sits near an inversion coefficient of 0.2, and the fixed array may stack cap_mim_m3_2. A row out of reach after three recorded attempts stays printed as unmet.
-     - The L-study table in doc/sizing.rst (step 3); regen.ratio_100u and regen.iavg_ua at 125 C (step 6). Not run yet.
+     - The thesis model's ratio (sizing/theory.tcl, checked by hand in tests/test_theory.tcl) gives 9.65 at 4.7 nH, 27 C with the plan's F of 1.7 over 250 ns, and 7.20 at 125 C with the F of 2.3 that the probe measured (case "theory review figures"). The L-study table in doc/sizing.rst (step 3) and regen.ratio_100u and regen.iavg_ua at 125 C (step 6) are not run yet.
    * - 9
      - The 4-bit bank steps about 0.8 % in frequency, so the input can sit 1.6 MHz off the tank, which cuts the signal to about 0.76 over a 250 ns window.
      - blocks sensitivity at some corners
      - The engine's ratio includes sinc(pi df T), the bench picks the code as a frequency-locked loop would and drives 403.5 MHz, and the bank's off-capacitance is kept low.
-     - The engine's prediction against the bench at the worst-offset corner (steps 3 and 7). Not run yet.
+     - The model's offset loss is abs(sinc(pi df T)), 0.757 at 1.6 MHz over 250 ns, held by hand and against the model's own effective window. Over a whole two-step sensitivity curve the loss is larger, because the curve reaches into regeneration. For 250 ns at 0.99 G0 followed by 2 G0 at 4.7 nH the effective window is 286 ns centred and 142 ns at 1.6 MHz off, an amplitude of 0.705 (case "theory review figures"), so the engine takes the offset from the whole curve. The engine's prediction against the bench at the worst-offset corner (steps 3 and 7) is not run yet.
    * - 10
      - The sign-off load with unmerged unit fingers was estimated at 58 to 136 minutes on 2 cores, against 60.
      - breaks CI
@@ -120,3 +120,59 @@ Second review
      - costs sensitivity, risks junction forward bias
      - The gate of mim_unit's VSS hold devices is its own port, HOLD, apart from the switch gate EN, so the bank can turn the VSS holds off while QUENCH is low and the capacitors keep their on-state charge between cycles. The settling is budgeted with the whole bank on.
      - Not simulated yet: the bank and the quench-off come with the engine and the tiler (steps 3 to 5). The rule stands in the pending rows part:engine:sizing and part:layout:tiler.
+
+Probe of the quad on the tank
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - In the cross-coupled quad each pfet's VSD equals its VSG, 0.08 to 0.2 V at 125 C, so its output conductance takes about a quarter of its gm, and the net Gm/I stayed at 6.3 to 7 per volt at 125 C against the 9 that the hand estimate assumed.
+     - blocks sensitivity or current
+     - The engine sizes the quad for the largest (Gm/I)/F with Gm net of output conductance and reports it per point.
+     - The model takes the quad's conductances as Gm = (gmN + gmP)/2 and G_out = (gdsN + gdsP)/2 inside G0 (eq. 3.9 rederived, doc/sizing.rst). The engine's quad table per point and the critical current against ngspice at tt, 27 C come with the sizing study (step 3). Listed as part:engine:sizing.
+   * - P2
+     - F - 1 = 1/(4 Vt Gm/I) held to about 10 % (F about 2.3 at 125 C), so the ratio at 125 C is at most about 9 within 150 uA at zero offset (3.3 nH) and about 6.7 at the worst offset.
+     - the sensitivity row at 125 C is likely out of reach
+     - The engine prints the thermal bound beside each prediction, and the measurement definitions are not changed. A row out of reach after three recorded attempts stays printed as unmet with its best figure.
+     - The model's ratio with the probe's F of 2.3 over 250 ns at 125 C gives 8.59 at 3.3 nH and 6.50 at 1.6 MHz off, and 7.20 and 5.45 at 4.7 nH (tests/test_theory.tcl, case "theory review figures"), against the probe's 9, 6.7, 7.5 and 5.7. The probe's longer effective window, which includes part of regeneration, may explain the few percent between them, and this was not checked. The bound and prediction table in doc/sizing.rst (step 3) and regen.ratio_100u at 125 C (step 6) are not run yet.
+   * - P3
+     - At ss, -40 C the tail node sat at 0.01 to 0.09 V at the critical current, which leaves no room for a saturated tail.
+     - blocks function at ss, -40 C
+     - The engine sizes quad and tail together for the tail's headroom at every point and reports the tail node voltage.
+     - Not built yet: the engine's headroom column (step 3) and the crossing run at ss, -40 C (step 9). Listed as part:engine:sizing.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - At the fast-pfet corners at 125 C the pfet's VSD = VSG falls to 0.06 to 0.26 V, and the critical current at 3.3 nH is 556 to 868 uA depending on width, so the SA leg alone averages over 150 uA. A wider pfet helps the tail at ss, -40 C and makes this worse.
+     - blocks current at fast hot corners, and sensitivity
+     - The engine studies the quad over a grid of pfet and nfet widths at all 15 points, reports the best fixed width and the best width per point, and takes the lower bound on L from the current row at the fast hot corners.
+     - Not built yet: the width study and the L study (step 3), and regen.iavg_ua at fs and ff, 125 C (step 6). Listed as part:engine:sizing and part:engine:l_study.
+   * - Q2
+     - The SA-state resonance sits 0.3 to 0.4 % above the free-running frequency at the SR current, so a code picked by the free-running frequency leaves the SA resonance 1.1 to 1.7 MHz off the input.
+     - blocks sensitivity
+     - The regeneration bench picks the code by the SA-state resonance, and the engine predicts both frequencies and their shift for every code.
+     - Not built yet: the engine's code table (step 3) and the bench's printed SA frequency (step 4). Listed as part:engine:sizing.
+   * - Q3
+     - With unmerged unit fingers and about twelve impulse runs a point, the extracted regeneration bench costs 2.3 to 5.3 hours on 2 cores.
+     - breaks CI
+     - One kicked run gives the impulse response, merged extraction, shared hold stacks and mirror switch nodes, and a device budget of about 120.
+     - Not built yet: the engine's device count (step 3), the kicked-run test (step 4) and the timed extracted run (step 5). The CI time on 2 and 8 cores is reported with each issue that adds simulations.

@@ -2,7 +2,7 @@
 
 laptanksizer sizes, draws and signs off a duty-cycled super-regenerative oscillator (SRO) wake-up receiver for the 402 to 405 MHz medical band on SKY130. Its first block is `sro_core`, a complementary cross-coupled LC oscillator with an off-chip inductor, an on-chip switched MIM bank and a two-step quench of its tail current. The tool is written in Tcl (tclsh, Magic Tcl and ngspice control scripts) and takes every number from the kit's models.
 
-This release holds the hand-drawn leaf cells of `sro_core`, which the tiler will place with the sizing engine's sizes, and the gm/ID tables of both lvt devices at the 15 corner-temperature points, from which the engine will take every size. The cells, their parameters and their defaults are described in doc/cells.rst, and the tables and their lookup in doc/tables.rst.
+This release holds the hand-drawn leaf cells of `sro_core`, which the tiler will place with the sizing engine's sizes, the gm/ID tables of both lvt devices at the 15 corner-temperature points, from which the engine will take every size, and the thesis model of the oscillator that the engine will size with. The cells, their parameters and their defaults are described in doc/cells.rst, the tables and their lookup in doc/tables.rst, and the model in doc/sizing.rst.
 
 ## Getting started
 
@@ -44,11 +44,11 @@ The specification is fixed in signoff/sro.limits.toml, a copy of the locked file
 | folder | contents |
 |---|---|
 | tables/ | the gm/ID generator and the generated tables |
-| sizing/ | the kit's model header and the gm/ID lookup, later the sizing engine |
+| sizing/ | the kit's model header, the gm/ID lookup and the thesis model, later the sizing engine |
 | layout/cells/ | leaf-cell scripts (Magic Tcl) and their SPICE schematics |
 | layout/ | the guard-ring assembly, later the tiler |
 | bench/ | ngspice decks |
 | signoff/ | sro.toml, the locked limits and the pending list |
-| doc/ | cells.rst, tables.rst, design_review.rst and figures/ |
+| doc/ | cells.rst, tables.rst, sizing.rst, design_review.rst and figures/ |
 | tests/ | the tests (`make test`), cases/, fixtures/ and faults/ |
 | .ci/run | installs, builds, tests, runs `signoff run` and prints signoff/pending |
