@@ -178,6 +178,14 @@ case "theory slope width and bandwidth, closed against numerical" {
     theory_near "slope width" [dict get $closed width] [theory::width $theory_tank $theory_g0 $quench -400e-9 400e-9] numerical 1e-4 ns 1e9
     theory_near "slope -3 dB bandwidth" [dict get $closed bandwidth] [theory::bandwidth $theory_tank $theory_g0 $quench -400e-9 400e-9] numerical 1e-4 MHz 1e-6
 }
+case "theory sensitivity, gain and envelope of a slope against eqs. 2.35 to 2.37" {
+    set quench [list -400e-9 [expr {$theory_g0 - 2e4 * 400e-9}] 400e-9 [expr {$theory_g0 + 2e4 * 400e-9}]]
+    set k [expr {2e4 / (2 * [dict get $theory_tank c])}]
+    theory_near "g at 100 ns" [theory::sensitivity $theory_tank $theory_g0 $quench 100e-9] [expr {exp(-$k * 100e-9 ** 2 / 2)}] "eq. 2.35" 1e-9
+    theory_near "u at -100 ns" [theory::sr_gain $theory_tank $theory_g0 $quench -100e-9] [expr {exp($k * 100e-9 ** 2 / 2)}] "eq. 2.37" 1e-9
+    theory_near "p at 100 ns, peak at 300 ns" [theory::envelope $theory_tank $theory_g0 $quench 300e-9 100e-9] [expr {exp($k * (100e-9 ** 2 - 300e-9 ** 2) / 2)}] "eq. 2.36" 1e-9
+    theory_near "p at its peak" [theory::envelope $theory_tank $theory_g0 $quench 300e-9 300e-9] 1.0 "eq. 2.36" 1e-12
+}
 case "theory regenerative gain of a step, closed against numerical" {
     set quench {0 1.8e-3 0 3.0e-3}
     set closed [dict get [theory::step $theory_tank $theory_g0 1.8e-3 3.0e-3] regen_gain]
