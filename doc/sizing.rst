@@ -18,7 +18,7 @@ where I(t) is the in-phase amplitude of the input current. Gp is exact here, not
 
 For the complementary quad (section 3.3.D, eq. 3.9 rederived for a differential tank) both cross-coupled pairs lie across the tank, so Gm = (gmN + gmP)/2 and the output conductance is G_out = (gdsN + gdsP)/2.
 
-Three functions of the quench carry the thesis's results. They all come from the exponent w0 times the integral of delta:
+Four quantities of the quench carry the thesis's results. They all come from the exponent w0 times the integral of delta:
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +62,7 @@ Any other quench, such as the two-step quench of the block, is given as a list o
 The ON/OFF ratio
 ----------------
 
-The ratio of the sensitivity row is the amplitude signal-to-noise ratio of the sensitivity window, because the ON and OFF envelopes see the same gain while the oscillator is linear. For an input of amplitude V on Gp over a window T, with a noise density at the tank of 4 k T_abs F Gp, the per-quadrature SNR and the ratio are
+The ratio of the sensitivity row is the amplitude signal-to-noise ratio of the sensitivity window, because the ON and OFF envelopes see the same gain while the oscillator is linear. For an input current of amplitude V Gp over a window T, with a noise density at the tank of 4 k T_abs F Gp, the per-quadrature SNR and the ratio are
 
     SNR = V^2 Gp T / (4 k T_abs F),   ratio = sqrt(SNR / 2)
 
@@ -124,7 +124,7 @@ Source sizing/theory.tcl in tclsh. Every input is in SI units, and every procedu
    * - ``theory::window r T``
      - dictionary of the signal, noise and effective weights of a window
 
-A rise time needs the second amplitude to be the larger, and a step or slope that does not take Gm through G0 is refused, because the tank would not regenerate.
+A tank needs Q above 1, because only then does it ring at its critical conductance. A rise time needs the second amplitude to be the larger, and a step or slope that does not take Gm through G0 is refused, because the tank would not regenerate.
 
 Printed slips of the thesis
 ---------------------------
@@ -169,7 +169,7 @@ The thesis is read from a text extraction, and some printed equations carry slip
      - G_L = 1/(Rs (Q^2 + 1)), approximately Rs/(w L)^2
      - Rs/(w0 L)^2, which is the exact critical conductance (see the model above)
 
-The printed signs of eqs. 2.34 to 2.38, 2.40, 2.41 and 2.43 to 2.47 and of the second eq. 2.49 agree with the derivation. The factor w/w0 of eqs. 2.32, 2.40 and 2.49 changes the response by under 0.5 % across the band, and the model leaves it out of the bandwidth and the offset loss, as eq. 2.42 does.
+The printed signs of eqs. 2.34 to 2.38, 2.40, 2.41 and 2.43 to 2.47 and of the second eq. 2.49 agree with the derivation. Eqs. 2.45 to 2.47 take the Fourier transform with e^(-j w t) and eq. 2.33 with e^(+j w t), which changes no magnitude. The factor w/w0 of eqs. 2.32, 2.40 and 2.49 changes the response by at most 0.4 % within 1.6 MHz of f0, the largest offset the bank leaves, and the model leaves it out of the bandwidth and the offset loss, as eq. 2.42 does.
 
 Checks
 ------
@@ -262,4 +262,4 @@ The behavioural bench bench/envelope_tank.sp is a second simulation. It runs two
      - 108.0
      - ns
 
-The test holds each pair within 5 % and requires the step tank to decay while delta is above 0. The energy envelope ripples at twice the carrier by about 2.5 % peak to peak (1/Q), read from the ramp tank between 50 and 60 ns in a scratch run of the bench. The least envelope falls on a trough of that ripple, which accounts for the 0.011 between the bench and the model in its log.
+The test holds each pair within 5 % and requires the step tank to decay while delta is above 0. The energy envelope sqrt(2E/C) ripples at twice the carrier by 1/(2Q) either way, 2.5 % peak to peak, a figure derived from the loss per cycle and read as about that from the ramp tank between 50 and 60 ns in a scratch run of the bench. The least envelope falls on a trough of that ripple, which accounts for the 0.011 between the bench and the model in its log.

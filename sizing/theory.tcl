@@ -54,6 +54,9 @@ proc theory::tank {inductance quality {frequency 403.5e6}} {
     variable pi
     set l [number "L" $inductance positive]
     set q [number "Q" $quality positive]
+    if {$q <= 1} {
+        error "Q is $quality, the tank rings at its critical conductance only above 1"
+    }
     set f0 [number "f0" $frequency positive]
 
     # Table I: w0 = 1/sqrt(LC)
@@ -266,11 +269,11 @@ proc theory::integrals {tank g0 quench start end {offset 0}} {
 # Regenerative gain Kr over a window, with the sensitivity taken from time 0 (eq. 2.25)
 proc theory::regen_gain {tank g0 quench start end} {
     set sums [integrals $tank $g0 $quench $start $end]
-    set log [expr {log([dict get $sums plain]) + [dict get $sums peak]}]
+    set log [expr {log($g0 / (2 * [dict get $tank c]) * [dict get $sums plain]) + [dict get $sums peak]}]
     if {$log > 700} {
         error "the regenerative gain overflows (ln Kr above 700)"
     }
-    return [expr {$g0 / (2 * [dict get $tank c]) * exp($log)}]
+    return [expr {exp($log)}]
 }
 
 # Sensitivity width over a window: the curve's area over its peak
@@ -356,6 +359,9 @@ proc theory::step {tank g0 before after} {
 proc theory::step_gain {tank g0 after time} {
     set time [number "time after the step" $time nonnegative]
     set b [expr {-[rate $tank $g0 $after]}]
+    if {$b <= 0} {
+        error "Gm after the step ($after S) is not above G0 ($g0 S), so the tank does not grow"
+    }
     return [expr {exp($b * $time)}]
 }
 
@@ -381,7 +387,12 @@ proc theory::step_rise {tank g0 after from to} {
 # Return k = -w0 d(delta)/dt, in 1/s^2, refusing a slope that does not regenerate
 proc theory::slope_curvature {tank g0 slope} {
     set slope [number "slope" $slope]
-    set curvature [expr {-[rate $tank $g0 [expr {$g0 + $slope}]] + [rate $tank $g0 $g0]}]
+    if {$slope <= 0} {
+        error "the slope $slope S/s does not raise Gm through G0, so the tank does not regenerate"
+    }
+
+    # take delta at 2 G0, which the slope reaches after G0/slope, to keep every digit
+    set curvature [expr {-[rate $tank $g0 [expr {2 * $g0}]] * $slope / $g0}]
     if {$curvature <= 0} {
         error "the slope $slope S/s does not raise Gm through G0, so the tank does not regenerate"
     }
@@ -470,8 +481,8 @@ proc theory::window {rate window} {
     set rate [number "rate" $rate]
     set window [number "window" $window positive]
     set x [expr {$rate * $window}]
-    if {abs($x) > 700} {
-        error "the window's rate times length is $x, beyond what the weights can hold"
+    if {$x < -350} {
+        error "the window grows by e^[expr {-$x}], beyond what the weights can hold"
     }
 
     # take the series near zero, where 1 - e^-x loses its digits

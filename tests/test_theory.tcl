@@ -86,6 +86,27 @@ case "theory hand offset loss" {
     theory_near "offset loss at 1.6 MHz" [theory::offset_loss 1.6e6 250e-9] 0.7568267 hand 1e-3
 }
 
+# Quad conductances (eq. 3.9 rederived): 2 and 1 mS of gm, 0.2 and 0.4 mS of gds
+case "theory hand quad conductances" {
+    set quad [theory::quad 2e-3 1e-3 0.2e-3 0.4e-3]
+    theory_near "quad Gm" [dict get $quad gm] 1.5e-3 hand 1e-12 mS 1e3
+    theory_near "quad output conductance" [dict get $quad gds] 0.3e-3 hand 1e-12 mS 1e3
+}
+
+# Quench values on a ramp, at a step and outside the points
+case "theory quench values" {
+    set quench {0 1e-3 100e-9 2e-3 100e-9 3e-3}
+    theory_near "Gm halfway up the ramp" [theory::gm_at $quench 50e-9] 1.5e-3 hand 1e-12 mS 1e3
+    theory_near "Gm at the step" [theory::gm_at $quench 100e-9] 3e-3 hand 1e-12 mS 1e3
+    theory_near "Gm before the first point" [theory::gm_at $quench -1e-9] 1e-3 hand 1e-12 mS 1e3
+    theory_near "Gm after the last point" [theory::gm_at $quench 1e-6] 3e-3 hand 1e-12 mS 1e3
+}
+
+# Flat 250 ns window 6 MHz off: abs(sin(1.5 pi)/(1.5 pi)) = 1/4.712389 = 0.2122066, a sidelobe
+case "theory hand response at a sidelobe" {
+    theory_near "response at 6 MHz" [theory::response $theory_tank $theory_g0 [list 0 $theory_g0] 0 250e-9 6e6] 0.2122066 hand 1e-3
+}
+
 # Integrate A' = -w0 delta(t) A (plus I/2C when driven) with fourth-order Runge-Kutta
 #
 # Gm is a command prefix that takes the time. The step count is fixed, and the
