@@ -324,17 +324,22 @@ proc theory::effective_window {tank g0 quench start end {offset 0}} {
 # Gm steps at time 0 from a level below G0 to one above it. In eqs. 2.43 to 2.49
 # G0 and G1 are the net conductances before and after the step.
 
-# Return the rates before and after a step, refusing a step that does not regenerate
-proc theory::step_rates {tank g0 before after} {
-    set falling [rate $tank $g0 $before]
+# Return the growth rate after a step, refusing a Gm that does not grow the tank
+proc theory::growth {tank g0 after} {
     set rising [expr {-[rate $tank $g0 $after]}]
-    if {$falling <= 0} {
-        error "Gm before the step ($before S) is not below G0 ($g0 S), so the tank is not damped"
-    }
     if {$rising <= 0} {
         error "Gm after the step ($after S) is not above G0 ($g0 S), so the tank does not grow"
     }
-    return [list $falling $rising]
+    return $rising
+}
+
+# Return the rates before and after a step, refusing a step that does not regenerate
+proc theory::step_rates {tank g0 before after} {
+    set falling [rate $tank $g0 $before]
+    if {$falling <= 0} {
+        error "Gm before the step ($before S) is not below G0 ($g0 S), so the tank is not damped"
+    }
+    return [list $falling [growth $tank $g0 $after]]
 }
 
 # Sensitivity width, -3 dB bandwidth and regenerative gain of a step
@@ -358,10 +363,7 @@ proc theory::step {tank g0 before after} {
 # Super-regenerative gain a time after the step (eq. 2.49, second)
 proc theory::step_gain {tank g0 after time} {
     set time [number "time after the step" $time nonnegative]
-    set b [expr {-[rate $tank $g0 $after]}]
-    if {$b <= 0} {
-        error "Gm after the step ($after S) is not above G0 ($g0 S), so the tank does not grow"
-    }
+    set b [growth $tank $g0 $after]
     return [expr {exp($b * $time)}]
 }
 
@@ -372,10 +374,7 @@ proc theory::step_rise {tank g0 after from to} {
     if {$to <= $from} {
         error "the rise goes from $from to $to, the second amplitude must be the larger"
     }
-    set b [expr {-[rate $tank $g0 $after]}]
-    if {$b <= 0} {
-        error "Gm after the step ($after S) is not above G0 ($g0 S), so the tank does not grow"
-    }
+    set b [growth $tank $g0 $after]
     return [expr {log($to / $from) / $b}]
 }
 
@@ -387,9 +386,6 @@ proc theory::step_rise {tank g0 after from to} {
 # Return k = -w0 d(delta)/dt, in 1/s^2, refusing a slope that does not regenerate
 proc theory::slope_curvature {tank g0 slope} {
     set slope [number "slope" $slope]
-    if {$slope <= 0} {
-        error "the slope $slope S/s does not raise Gm through G0, so the tank does not regenerate"
-    }
 
     # take delta at 2 G0, which the slope reaches after G0/slope, to keep every digit
     set curvature [expr {-[rate $tank $g0 [expr {2 * $g0}]] * $slope / $g0}]
