@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := nfet_finger pfet_finger mim_unit mirror_unit guard_segment guard_corner
 MAGS := $(CELLS:%=build/mag/%.mag) build/mag/guard_ring.mag
 
-.PHONY: all cells gmid tables test signoff clean
+.PHONY: all cells gmid tables sizing test signoff clean
 
 all: cells gmid
 
@@ -39,6 +39,15 @@ build/mag/guard_ring.mag: layout/guard_ring.tcl layout/cells/guard_segment.tcl l
 	@mkdir -p build/log
 	@$(MAGIC) $< -out build/mag </dev/null >build/log/guard_ring.log 2>&1 || { tail -5 build/log/guard_ring.log; exit 1; }
 	@echo "drew $@"
+
+# size sro_core and take the generated tables into doc/sizing.rst
+sizing: build/sizing/sro.dict
+	cp build/sizing/sizing.rst doc/sizing.rst
+
+# run the sizing study into build/sizing, which signoff compares with doc/sizing.rst
+build/sizing/sro.dict build/sizing/sizing.rst &: sizing/*.tcl tables/nfet_01v8_lvt.tcl tables/pfet_01v8_lvt.tcl \
+		layout/cells/mim_unit.spice layout/cells/mirror_unit.spice signoff/sro.limits.toml doc/sizing.rst $(MAGS)
+	@tclsh sizing/sro.tcl
 
 test:
 	@tclsh tests/run.tcl

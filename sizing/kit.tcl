@@ -80,6 +80,57 @@ proc kit::corners {limits} {
     return $found
 }
 
+# Read the [[spec]] tables of a limits file as name, figure, limit sense, limit and temperatures
+proc kit::specs {limits} {
+    if {[catch {open $limits} channel]} {
+        error "cannot read the limits file: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    set specs {}
+    set spec {}
+    set inside 0
+    foreach line [concat [split $text \n] {[[end]]}] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[regexp {^\[\[?([^]]+)\]\]?$} $line -> table]} {
+            if {$inside} {
+                foreach key {name figure} {
+                    if {![dict exists $spec $key]} {
+                        error "$limits: a spec has no $key"
+                    }
+                }
+                if {[dict exists $spec min] == [dict exists $spec max]} {
+                    error "$limits: spec [dict get $spec name] needs exactly one of min and max"
+                }
+                dict set specs [dict get $spec name] $spec
+            }
+            set inside [expr {$table eq "spec"}]
+            set spec {}
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp {^(name|figure|unit)\s*=\s*"([^"]*)"$} $line -> key value]} {
+            dict set spec $key $value
+        } elseif {[regexp {^(min|max)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
+            if {![string is double -strict $value]} {
+                error "$limits: cannot read the limit '$line'"
+            }
+            dict set spec sense $key
+            dict set spec $key $value
+            dict set spec limit $value
+        } elseif {[regexp {^at\s*=\s*\{\s*temp\s*=\s*\[([^]]*)\]\s*\}$} $line -> temps]} {
+            dict set spec temps [lmap value [split $temps ,] {string trim $value}]
+        }
+    }
+    if {[dict size $specs] == 0} {
+        error "$limits holds no spec"
+    }
+    return $specs
+}
+
 # Return the model lines of one kit section, with whole paths and its calls written out
 proc kit::section {path section} {
     if {[catch {open $path} channel]} {
@@ -118,6 +169,9 @@ proc kit::models {corner} {
     # The kit pairs its passive corners with typical transistors only, so swap them in
     set res [dict get $corner res]
     set cap [dict get $corner cap]
+    if {($res eq "typ") != ($cap eq "typ")} {
+        error "corner [dict get $corner name] sets res $res with cap $cap, and the kit pairs a typical passive only with the other typical"
+    }
     if {$res ne "typ"} {
         if {![string match "*res_nom*" $lines]} {
             error "section [dict get $corner process] of $library names no passive corner"
@@ -171,4 +225,79 @@ proc kit::ngspice {folder deck} {
         error "ngspice failed on $deck: [join [lrange [concat $errors [list $result]] 0 2] {; }]"
     }
     return $text
+}
+
+# Run decks side by side, at most limit at a time, and return each log
+proc kit::ngspice_all {runs limit} {
+    variable finished
+    variable output
+    array unset output
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "the run limit '$limit' is not a whole number of at least 1"
+    }
+    set queue [dict keys $runs]
+    set pipes {}
+    set results {}
+    while {[llength $queue] > 0 || [dict size $pipes] > 0} {
+
+        # Start runs up to the limit
+        while {[llength $queue] > 0 && [dict size $pipes] < $limit} {
+            set queue [lassign $queue name]
+            lassign [dict get $runs $name] folder deck
+            set folder [file normalize $folder]
+            kit::spiceinit $folder
+            set here [pwd]
+            cd $folder
+            set ::env(SPICE_USERINIT_DIR) $folder
+            # Keep stderr apart, because its notes would break the lines the deck echoes
+            set pipe [open |[list ngspice -b [file tail $deck] 2> [file rootname [file tail $deck]].err] r]
+            unset ::env(SPICE_USERINIT_DIR)
+            cd $here
+            fconfigure $pipe -blocking 0
+            dict set pipes $name $pipe
+            dict set results $name [list $folder [file join $folder [file rootname [file tail $deck]].log] ""]
+            fileevent $pipe readable [list kit::collect $name $pipe]
+        }
+
+        # Wait for one run to end
+        vwait kit::finished
+        lassign $finished name text status
+        dict unset pipes $name
+        lassign [dict get $results $name] folder log
+        set channel [open [file rootname $log].err]
+        append text [read $channel]
+        close $channel
+        set channel [open $log w]
+        puts -nonewline $channel $text
+        close $channel
+        set errors [kit::log_errors $text]
+        if {$status ne "" || [llength $errors] > 0} {
+            foreach pipe [dict values $pipes] {
+                catch {close $pipe}
+            }
+            error "ngspice failed on $name: [join [lrange [concat $errors [list $status]] 0 2] {; }]"
+        }
+        dict set results $name $text
+    }
+    return $results
+}
+
+# Gather one run's output until it ends
+proc kit::collect {name pipe} {
+    variable output
+    append output($name) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status ""
+    if {[catch {close $pipe} message]} {
+        set status "ngspice ended with: $message"
+    }
+    set text $output($name)
+    unset output($name)
+    set kit::finished [list $name $text $status]
 }

@@ -104,3 +104,73 @@ foreach {line count} $kit_log_cases {
 case "kit ngspice fails on a missing deck" {
     expect_error {kit::ngspice $kit_scratch [file join $kit_scratch absent.sp]} "ngspice failed on"
 }
+
+case "kit models refused: typical resistors with cap high" {
+    expect_error {kit::models {name odd process tt vdd 1.2 temp 27 res typ cap high}} \
+        "the kit pairs a typical passive only with the other typical"
+}
+
+# Write a small deck into its own run folder and return the run's entry
+proc kit_deck {name text} {
+    set folder [file join $::kit_scratch parallel $name]
+    file mkdir $folder
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $text
+    close $channel
+    return [list $folder $name.sp]
+}
+
+case "kit ngspice_all returns each run's log, apart" {
+    set runs {}
+    foreach name {one two three} value {1 2 3} {
+        dict set runs $name [kit_deck $name "* $name\nV1 a 0 $value\nR1 a 0 1k\n.control\nop\necho \"level \$&v(a)\"\nquit\n.endc\n.end"]
+    }
+    set logs [kit::ngspice_all $runs 2]
+    foreach name {one two three} value {1 2 3} {
+        if {![regexp -line {^level (\S+)$} [dict get $logs $name] -> level] || abs($level - $value) > 1e-9} {
+            error "run $name logged the level '[dict get $logs $name]', expected $value"
+        }
+    }
+}
+
+case "kit ngspice_all fails on a run with an error" {
+    set runs [dict create good [kit_deck good "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nquit\n.endc\n.end"] \
+        bad [kit_deck bad "* bad\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = nosuchvector\nquit\n.endc\n.end"]]
+    expect_error {kit::ngspice_all $runs 2} "ngspice failed on bad"
+}
+
+case "kit ngspice_all refuses a limit of 0" {
+    expect_error {kit::ngspice_all {} 0} "is not a whole number of at least 1"
+}
+
+case "kit specs of sro.limits.toml" {
+    set specs [kit::specs signoff/sro.limits.toml]
+    foreach {name sense limit} {frequency max 1.0 current max 150 sensitivity min 10 release max 150 area max 40000} {
+        if {[dict get $specs $name sense] ne $sense || [dict get $specs $name limit] != $limit} {
+            error "$name reads [dict get $specs $name sense] [dict get $specs $name limit], expected $sense $limit"
+        }
+    }
+    if {[dict get $specs current temps] ne {-40 27 125}} {
+        error "the current row is at [dict get $specs current temps] C"
+    }
+}
+
+case "kit specs refused: a row with both min and max" {
+    set path [kit_limits both "\[\[spec\]\]\nname = \"x\"\nfigure = \"a.b\"\nmin = 1\nmax = 2"]
+    expect_error {kit::specs $path} "needs exactly one of min and max"
+}
+
+case "kit specs refused: a row with no limit" {
+    set path [kit_limits none "\[\[spec\]\]\nname = \"x\"\nfigure = \"a.b\""]
+    expect_error {kit::specs $path} "needs exactly one of min and max"
+}
+
+case "kit specs refused: a garbled limit" {
+    set path [kit_limits garbled "\[\[spec\]\]\nname = \"x\"\nfigure = \"a.b\"\nmax = 1e-"]
+    expect_error {kit::specs $path} "cannot read the limit"
+}
+
+case "kit specs refused: no spec at all" {
+    set path [kit_limits empty "\[\[corner\]\]\nname = \"tt\""]
+    expect_error {kit::specs $path} "holds no spec"
+}
