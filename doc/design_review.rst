@@ -56,12 +56,12 @@ First review
      - At 125 C the plan's 4.7 nH gives a ratio of about 8.6 with an SA leg of 103 uA instead of 90 uA, and 3.3 nH reaches 10 only over area and current.
      - blocks sensitivity or current
      - The L study runs at 125 C with every loss and the frequency offset, the budget is split from the 125 C numbers, the quad sits near an inversion coefficient of 0.2, and the fixed array may stack cap_mim_m3_2. A row out of reach after three recorded attempts stays printed as unmet.
-     - The thesis model (sizing/theory.tcl) gives 9.65 at 4.7 nH, 27 C with F = 1.7 over 250 ns, and 7.20 at 125 C with the probe's F of 2.3. The engine's L study (doc/sizing.rst, make sizing) runs all 15 points with every loss and the offset. No inductance meets the sensitivity row. The worst ratio falls from 5.98 at 3.3 nH to 3.03 at 12 nH, always at a 125 C point, and 2.7 nH gives no bank. The engine keeps 8.2 nH, the least inductance that holds the current and area rows (119 uA and about 38300 um2), with a worst ratio of 3.59 at fs, 125 C. regen.ratio_100u and regen.iavg_ua at 125 C on the extracted block (step 6) are not run yet.
+     - The thesis model (sizing/theory.tcl) gives 9.65 at 4.7 nH, 27 C with F = 1.7 over 250 ns, and 7.20 at 125 C with the probe's F of 2.3. The engine's L study (doc/sizing.rst, make sizing) runs all 15 points with every loss and the offset. No inductance reaches a ratio of 10 at every point: the worst ratio at half a bank step falls from 5.65 at 3.3 nH to 2.83 at 12 nH, always at fs, 125 C, and 2.7 nH gives no bank. The engine keeps 5.6 nH, the least inductance that holds the current row (139.8 uA) and the area estimate (39434 um2), with a worst ratio of 4.72 at the chosen offset and 4.23 at half a step, both at fs, 125 C. The area is an estimate with 30 % for routing, and 6.8 to 10 nH miss it by less than 2 %. regen.ratio_100u and regen.iavg_ua at 125 C on the extracted block (step 6) are not run yet.
    * - 9
      - The 4-bit bank steps about 0.8 % in frequency, so the input can sit 1.6 MHz off the tank, which cuts the signal to about 0.76 over a 250 ns window.
      - blocks sensitivity at some corners
      - The engine's ratio includes sinc(pi df T), the bench picks the code as a frequency-locked loop would and drives 403.5 MHz, and the bank's off-capacitance is kept low.
-     - The model's offset loss over the whole two-step sensitivity curve is larger than sinc(pi df T) over the SA window (case "theory review figures" of tests/test_theory.tcl: 0.705 against 0.757 at 1.6 MHz). The engine takes the offset from the whole curve. At 8.2 nH the chosen code sits up to 1.53 MHz off (fs, 125 C) and half a step is 1.20 to 1.59 MHz, so the ratio at tt, 27 C is 5.74 at the chosen offset and 5.30 at half a step. The bench against the engine at the worst-offset corner (steps 4 and 7) is not run yet.
+     - The model's offset loss over the whole two-step sensitivity curve is larger than sinc(pi df T) over the SA window (case "theory review figures" of tests/test_theory.tcl: 0.705 against 0.757 at 1.6 MHz). The engine takes the offset from the whole curve and ranks the inductances by the ratio at half a bank step. At 5.6 nH the chosen code sits up to 1.55 MHz off (fs, 125 C) and half a step is 1.45 to 1.84 MHz, so the ratio at tt, 27 C is 7.70 at the chosen offset and 5.89 at half a step. The bench against the engine at the worst-offset corner (steps 4 and 7) is not run yet.
    * - 10
      - The sign-off load with unmerged unit fingers was estimated at 58 to 136 minutes on 2 cores, against 60.
      - breaks CI
@@ -71,7 +71,7 @@ First review
      - A halved quad loses about 18 % of gm/ID, and the gain loop can restore the SA level by raising TRIM, so the fault may catch nothing.
      - breaks the faults check
      - The design is not narrowed. The engine predicts at which corners the halved quad fails, and if none, the fault stays listed as a miss with that reason.
-     - The engine predicts the halved quad at every point (doc/sizing.rst, table "Halved quad"). The sized design already misses the sensitivity row at all 15 points, so the fault cannot show as a catch of that row. The halved quad also takes about half the quad's capacitance off the tank, which at ff, 125 C moves every code 28 MHz off 403.5 MHz and drops the ratio to 0.11. The fault stays on the pending list as part:fault:gm_width_halved.
+     - The engine predicts the halved quad at every point (doc/sizing.rst, table "Halved quad"). The sized design already misses the sensitivity row at all 15 points, so the fault cannot show as a catch of that row. The halved quad also takes half the quad's capacitance off the tank, which at the ff and sf corners (MIM low) moves the tank beyond the bank and drops the ratio to 0.85 to 1.38. The fault stays on the pending list as part:fault:gm_width_halved.
    * - 12
      - Metal between the two tank rails could crash the frequency bench, which is no catch, and a short inside one unit moves the bank by one step only.
      - breaks the faults check
@@ -91,7 +91,7 @@ First review
      - The plan's shares were wrong: the SA leg takes 70 % of the current at 125 C, and MIM about 80 % of the core.
      - degrades margin
      - The budget table was rewritten from the 125 C and MIM-corner numbers.
-     - The engine's budget at the worst current point (fs, 125 C, 8.2 nH) is SA 83.7 uA, SR 28.1 uA and bias 7.4 uA of 119.2 uA, so 70, 24 and 6 %. The MIM takes about 56 % of the area before routing and the quad 38 %, because the quad is wide for the tail at the cold corners. The measured figures of step 6 are not run yet.
+     - The engine's budget at the worst current point (ff, 125 C, 5.6 nH) is SA 105.4 uA, SR 25.7 uA and bias 8.7 uA of 139.8 uA, so 75, 18 and 6 %. The MIM takes about 80 % of the area before routing (bank 18552 and fixed array 5694 of 30334 um2) and the quad 14 %. The measured figures of step 6 are not run yet.
 
 Second review
 -------------
@@ -119,7 +119,7 @@ Second review
      - At QUENCH rise the tank common mode falls about 0.5 V into up to 32 pF of bank MIM. Stiff VSS holds cost the tail about 16 pC (50 ns of the SA window at 310 uA); weak ones let the on-units' switch nodes fall to about -0.5 V and forward-bias their junctions, every cycle.
      - costs sensitivity, risks junction forward bias
      - The gate of mim_unit's VSS hold devices is its own port, HOLD, apart from the switch gate EN, so the bank can turn the VSS holds off while QUENCH is low and the capacitors keep their on-state charge between cycles. The settling is budgeted with the whole bank on.
-     - The engine budgets the settling from a release of each quad type onto mirror units, plus the switches' charge: 1.3 to 15.4 ns at 8.2 nH, at most 7.7 % of the SA window (ss, -40 C). Stiff holds with the whole bank on would move 1.5 to 10.2 pC. The test's two quench cycles at tt, 27 C with the whole bank on settle in 5.7 ns against the engine's 5.9 ns, and keep the switch nodes at -0.05 V or above with holds gated by QUENCH, while holds left on let them dip to -0.24 V. The tiler's HOLD gating (step 5) is not built yet, and part:layout:tiler holds it.
+     - The engine budgets the settling from a release of each quad type onto mirror units, plus the switches' charge: 0.7 to 9.6 ns at 5.6 nH, at most 4.8 % of the SA window (ss, -40 C). Stiff holds with the whole bank on would move 3.2 to 16.2 pC. In tests/test_sizing.tcl two quench cycles of the 6.8 nH test design at tt, 27 C with the whole bank on settle in 4.8 ns against the engine's 6.1 ns, and keep the switch nodes at -0.05 V or above with holds gated by QUENCH, while holds left on let them dip to -0.25 V. The tiler's HOLD gating (step 5) is not built yet, and part:layout:tiler holds it.
 
 Probe of the quad on the tank
 -----------------------------
@@ -137,17 +137,17 @@ Probe of the quad on the tank
      - In the cross-coupled quad each pfet's VSD equals its VSG, 0.08 to 0.2 V at 125 C, so its output conductance takes about a quarter of its gm, and the net Gm/I stayed at 6.3 to 7 per volt at 125 C against the 9 that the hand estimate assumed.
      - blocks sensitivity or current
      - The engine sizes the quad for the largest (Gm/I)/F with Gm net of output conductance and reports it per point.
-     - The engine simulates the quad on the tank at every point (sizing/quad.tcl). Its net Gm/I at 8.2 nH is 12.0 to 12.5 per volt at -40 C and 4.5 (fs) to 8.1 (sf) at 125 C, and the tables at VDS 0.2 V read up to 7.8 at fs, 125 C, 1.7 times the simulated figure. The critical current at tt, 27 C agrees with a kicked tank in ngspice within 0.4 % (tests/test_sizing.tcl, case sizing_critical_tt27).
+     - The engine simulates the quad on the tank at every point (sizing/quad.tcl). Its net Gm/I at 5.6 nH is 10.9 to 11.2 per volt at -40 C and 5.1 (fs) to 7.4 (sf) at 125 C, and the tables at VDS 0.2 V read 1.22 and 1.40 times the simulated figure at ff and fs, 125 C and about 1.05 times elsewhere. The critical current at tt, 27 C agrees with a kicked tank in ngspice within 0.5 % (tests/test_sizing.tcl, case sizing_critical_tt27).
    * - P2
      - F - 1 = 1/(4 Vt Gm/I) held to about 10 % (F about 2.3 at 125 C), so the ratio at 125 C is at most about 9 within 150 uA at zero offset (3.3 nH) and about 6.7 at the worst offset.
      - the sensitivity row at 125 C is likely out of reach
      - The engine prints the thermal bound beside each prediction, and the measurement definitions are not changed. A row out of reach after three recorded attempts stays printed as unmet with its best figure.
-     - The engine's F from .noise of the quad is 1.93 to 3.28 at 8.2 nH, and agrees with a .noise of the tank as built within 1.2 % at tt, 27 C. The thermal bound of the sized quad within the current row is 6.3 to 9.6 at 125 C and 14.8 to 16.0 at -40 C, so the row is out of reach at 125 C even at the bound. The prediction is 0.41 to 0.60 of the bound. regen.ratio_100u at 125 C (step 6) is not run yet.
+     - The engine's F from .noise of the quad is 1.97 to 2.90 at 5.6 nH, and agrees with a .noise of the tank as built within 1.3 % at tt, 27 C. The thermal bound of the sized quad within the current row is 6.8 to 9.2 at 125 C and below 10 at every 125 C point, and up to 15.4 at -40 C. The prediction is 0.51 to 0.84 of the bound. regen.ratio_100u at 125 C (step 6) is not run yet.
    * - P3
      - At ss, -40 C the tail node sat at 0.01 to 0.09 V at the critical current, which leaves no room for a saturated tail.
      - blocks function at ss, -40 C
      - The engine sizes quad and tail together for the tail's headroom at every point and reports the tail node voltage.
-     - The engine reports the tail node at the SA and SR currents against the mirror unit's headroom (95 % of its current at 0.6 V, 0.25 to 0.35 V). No quad of the study keeps the tail above it at every point, so the engine takes the quad closest to it within the current row: 0.206 V against 0.280 V at ss, -40 C. The crossing run at ss, -40 C (step 9) is not run yet.
+     - The engine reports the tail node at the SA and SR currents against the mirror unit's headroom (95 % of its current at 0.6 V, 0.25 to 0.35 V). No quad of the study keeps the tail above it at every point, so the engine takes the quad closest to it within the current and area rows: 0.126 V against 0.280 V at ss, -40 C. The crossing run at ss, -40 C (step 9) is not run yet.
 
 Review of the revised plan
 --------------------------
@@ -165,14 +165,14 @@ Review of the revised plan
      - At the fast-pfet corners at 125 C the pfet's VSD = VSG falls to 0.06 to 0.26 V, and the critical current at 3.3 nH is 556 to 868 uA depending on width, so the SA leg alone averages over 150 uA. A wider pfet helps the tail at ss, -40 C and makes this worse.
      - blocks current at fast hot corners, and sensitivity
      - The engine studies the quad over a grid of pfet and nfet widths at all 15 points, reports the best fixed width and the best width per point, and takes the lower bound on L from the current row at the fast hot corners.
-     - The engine studies 144 quads at all 15 points. At 8.2 nH the fixed quad is 384 um of pfet and 3072 um of nfet at L = 0.5 um. Sized for each point alone, fs, 125 C would take 16 pfet fingers and gain 1.56 times in (Gm/I)/F and ff, 125 C 24 fingers and 1.19 times, while the cold points keep 384 fingers, which is what a segmented pfet pair could gain. The current row bounds L from below at 6.8 nH (134 uA there, 164 uA at 5.6 nH). regen.iavg_ua at fs and ff, 125 C (step 6) is not run yet.
+     - The engine studies 144 quads at all 15 points. At 5.6 nH the fixed quad is 256 um of pfet and 1024 um of nfet at L = 0.5 um. Sized for each point alone, fs, 125 C would take 24 pfet fingers and gain 1.19 times in (Gm/I)/F and ff, 125 C 48 fingers and 1.06 times, while most other points take 192 fingers and gain 1.08 times, which is what a segmented pfet pair could gain. The current row bounds L from below at 5.6 nH (139.8 uA there, 157.4 uA at 4.7 nH). regen.iavg_ua at fs and ff, 125 C (step 6) is not run yet.
    * - Q2
      - The SA-state resonance sits 0.3 to 0.4 % above the free-running frequency at the SR current, so a code picked by the free-running frequency leaves the SA resonance 1.1 to 1.7 MHz off the input.
      - blocks sensitivity
      - The regeneration bench picks the code by the SA-state resonance, and the engine predicts both frequencies and their shift for every code.
-     - The engine predicts both frequencies of every code at every point (build/sizing/sro.dict and the code table of doc/sizing.rst). At 8.2 nH the shift is 0.5 to 1.9 %, larger than the probe's because the wide quad is about 5.6 pF of the tank. The SA-state resonance of code 7 at tt, 27 C agrees with an .ac of the tank as built within 0.002 %. The bench's printed SA frequency (step 4) is not built yet.
+     - The engine predicts both frequencies of every code at every point (build/sizing/sro.dict and the code table of doc/sizing.rst). At 5.6 nH the shift is 0.09 to 0.34 %. The SA-state resonance of code 7 at tt, 27 C agrees with an .ac of the tank as built within 0.001 %. The bench's printed SA frequency (step 4) is not built yet.
    * - Q3
      - With unmerged unit fingers and about twelve impulse runs a point, the extracted regeneration bench costs 2.3 to 5.3 hours on 2 cores.
      - breaks CI
      - One kicked run gives the impulse response, merged extraction, shared hold stacks and mirror switch nodes, and a device budget of about 120.
-     - The engine counts 129 devices after merging at 8.2 nH, over the budget of about 120, because the bias reference holds 46. The kicked-run test (step 4) and the timed extracted run (step 5) are not built yet.
+     - The engine counts 129 devices after merging at 5.6 nH, over the budget of about 120, because the bias reference holds 46. The kicked-run test (step 4) and the timed extracted run (step 5) are not built yet.

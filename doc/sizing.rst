@@ -267,7 +267,7 @@ The test holds each pair within 5 % and requires the step tank to decay while de
 The sizing engine
 -----------------
 
-The engine is sizing/sro.tcl. It reads the specification's corners from signoff/sro.limits.toml, simulates what the model cannot take from the gm/ID tables, sizes the block at every E12 inductance from 2.7 to 12 nH, predicts every row at the 15 points, and keeps the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio. Run it with
+The engine is sizing/sro.tcl. It reads the corners and the limits of the specification from signoff/sro.limits.toml, simulates what the model cannot take from the gm/ID tables, sizes the block at every E12 inductance from 2.7 to 12 nH, predicts every row at the 15 points, and keeps the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio at half a bank step. Run it with
 
 .. code-block:: sh
 
@@ -290,7 +290,7 @@ which writes build/sizing/sro.dict and build/sizing/sizing.rst and copies the la
      - inductances to study, in H, each within 2.7 to 12 nH
    * - ``-limits``
      - signoff/sro.limits.toml
-     - corners of the specification
+     - corners and limits of the specification
    * - ``-tables``
      - tables
      - folder of the gm/ID tables
@@ -304,12 +304,14 @@ which writes build/sizing/sro.dict and build/sizing/sizing.rst and copies the la
      - 5
      - ngspice runs at once, one thread each
 
-An input out of range, an unknown kit or corner, a missing or garbled table, or any ngspice error stops the run before anything is written.
+An input out of range, an unknown kit or corner, a missing or garbled table, a limits file without its rows or its tt corner at 27 C, or an ngspice error stops the run before the sizes and the page are written. Decks already written to build/sizing stay there.
+
+build/sizing/sro.dict begins with a comment line and then holds key and value pairs: l, q and f0 of the tank, quad (finger counts, widths and lengths), mirror (unit, base, lsb, regen and reference counts), bank (unit side, switch width, fixed capacitance and its squares), switches (short and side widths), cycle (period, on-time and SR time), predictions (every figure at every point, the 16 codes' frequencies included) and area.
 
 What the engine simulates
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every run loads the kit's combined models as signoff's header does, one ngspice process per corner with the three temperatures in a loop, and keeps its deck and log in build/sizing. A later run reuses a log whose deck is unchanged, so a second study takes about 40 s of Tcl and no simulation.
+Every run loads the kit's combined models as signoff's header does, one ngspice process per corner with the temperatures of the specification in a loop, and keeps its deck and log in build/sizing. The decks carry the size and time of every model file, so a later run reuses a log only while its deck and the kit are unchanged, and a second study takes under a minute of Tcl and no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +324,7 @@ Every run loads the kit's combined models as signoff's header does, one ngspice 
      - the quad of one pfet finger on an ideal tail, with a 1 H choke that shorts the tank at DC, for twelve quad types (nfet L of 0.15, 0.3 and 0.5 um, nfet over pfet width of 1, 2, 4 and 8), tail currents from 30 nA to 200 uA a finger; .op, .ac at 403.5 MHz and .noise of a differential current source
      - net Gm = -Re(Y), C = Im(Y)/w, the input-referred current noise, the tail and common-mode voltages
    * - sizing/quad.tcl
-     - the same quad types released from VDD at QUENCH rise onto mirror units of 2 uA, at 2, 5 and 15 uA a finger
+     - the same quad types released from VDD at QUENCH rise onto mirror units of 2 uA, at 0.2, 1.5 and 15 uA a finger
      - the time to come within 10 mV of the on-state common mode
    * - sizing/bank.tcl
      - one mim_unit with MIM sides of 8 to 30 um and switches of 16 to 64 um, on and off, .ac at 403.5 MHz; the MIM alone; the quench-off pfet at 0 and 1.2 V of gate
@@ -331,33 +333,33 @@ Every run loads the kit's combined models as signoff's header does, one ngspice 
      - the mirror unit swept in drain voltage at unit currents of 0.5 to 20 uA; the beta-multiplier reference with its start-up leg, .op and power-up
      - mirror headroom, reference current, bias VDD current, ready time
 
-Because the quad scales with its fingers at a fixed current a finger, one characterisation serves every width. The capacitor bank is interpolated in the square of the MIM side.
+Because the quad scales with its fingers at a fixed current a finger, one characterisation serves every width. The bank unit is interpolated in the square of its MIM side.
 
 How the block is sized
 ~~~~~~~~~~~~~~~~~~~~~~
 
-At each inductance the engine takes these steps, twice over so that the bank's loss enters the critical conductance.
+At each inductance and SR time (60 and 100 ns) the engine takes these steps, twice over, so that the bank's loss enters the critical conductance and the area left by the rest of the block bounds the quad.
 
-#. The quad: for each of the twelve types and pfet finger counts from 8 to 384, the critical current at each point is where the quad's net Gm reaches G0, the inductor's Gp plus the bank's and the switches' loss. The noise factor is F = (S_quad + 4 k T G0) / (4 k T Gp), and the merit is (Gm/I)/F with Gm/I = G0 / I_crit. A quad keeps the tail if the tail node at the critical current lies 20 mV above the mirror unit's headroom (the drain voltage at which the unit gives 95 % of its current at 0.6 V) at every point. The pick rules are in the generated section.
-#. The quench-off switches: the short between the pins and two side switches of a quarter of its width are the narrowest whole pfet fingers that release the tank from 1.2 V to 1 mV in 100 ns at the slowest point, from the slowest root of L, Rs and C with the switches' conductance across them.
+#. The quad: for each of the twelve types and pfet finger counts from 8 to 384, the critical current at each point is where the quad's net Gm reaches G0, the inductor's Gp plus the bank's and the switches' loss. The noise factor is F = (S_quad + 4 k T G0) / (4 k T Gp), and the merit is (Gm/I)/F with Gm/I = G0 / I_crit. The average current of each candidate comes from its own TRIM and SR legs as below. A quad keeps the tail if the tail node at the critical current lies 20 mV above the mirror unit's headroom (the drain voltage at which the unit gives 95 % of its current at 0.6 V) at every point. The pick rules are in the generated section.
+#. The quench-off switches: the short between the pins and two side switches of a quarter of its width are the narrowest whole pfet fingers that release the tank from 1.2 V to 1 mV in 100 ns at the slowest point, from the slowest root of L, Rs and C with the switches' conductance across them. The on-resistance is that of a pfet whose source sits at VDD.
 #. The bank: for each switch width, the least unit side that covers the target capacitance at every point with a 0.4 % frequency margin at both ends, and the fixed array in the middle of the range that leaves. The switch with the least worst loss at the kept codes wins. The fixed array stacks cap_mim_m3_2 over cap_mim_m3_1 when the kit models the two alike.
 #. The SA leg: a base leg enabled by QUENCH and four binary TRIM bits, in mirror units, spanning the critical current of every point with a 5 % margin at both ends. At each point the kept code is the largest whose current stays below critical, as the gain loop keeps it.
-#. The SR leg: enough mirror units that the ON envelope of a 100 uV input reaches 20 mV by the end of the on-time at every point. The study tries SR times of 60, 80 and 100 ns and keeps the best design of each inductance by the same rule as the inductance.
+#. The SR leg: the largest number of mirror units that keeps the ON envelope of a 100 uV input below 50 mV at every point, but never fewer than take Gm 10 % above G0 everywhere. A weak-inversion pair's large-signal Gm goes as 1 - a^2/4 with a the amplitude over 2 n Vt, so it has fallen by 10 % near 45 mV at 27 C, and 50 mV is taken as the end of the linear range.
 
-The quench of the predictions holds Gm at 0 while the common mode settles, then at the kept code's Gm until REGEN, then at the SA and SR current's Gm until QUENCH falls. The ratio takes the effective window of that whole quench at the chosen code's offset and at half a bank step, and F at the SA current.
+The quench of the predictions holds Gm at 0 while the common mode settles, then at the kept code's Gm until REGEN, then at the Gm of the SA and SR currents until QUENCH falls. The ratio takes the effective window of that whole quench at the chosen code's offset and at half a bank step, and F at the SA current. The thermal bound takes the sized quad at the SA current that the 150 uA budget leaves after the bias and the SR leg, lets the inductor's loss grow to all of that Gm but the other loss, and takes the whole on-time with the input on the tank.
 
 Limits of the engine
 ~~~~~~~~~~~~~~~~~~~~
 
 * The quad is characterised on an ideal tail, so a tail node below the mirror's headroom shows as a negative margin and is not simulated with the real mirror.
-* The noise of the whole window is taken at the SA current, and the SR step is taken as linear.
-* The area is the sum of the drawn leaf cells' boxes, the bank units widened with their MIM, and 30 % for routing. It is an estimate until the tiler exists.
+* The noise of the whole window is taken at the SA current, and the SR step is taken as linear. The offset is held at its SA-state value through regeneration, while the tank moves toward its free-running frequency, which makes the ratio slightly optimistic.
+* The area is the sum of the drawn leaf cells' boxes, the bank units widened with their MIM and switch, and 30 % for routing. It is an estimate until the tiler exists, and the choice of inductance can turn on it.
 * The kick of the common-mode fall assumes a 0.1 % mismatch between the pins and a tank that rings by 2/(w0 t) of a ramp of length t.
 
 Checks of the engine
 ~~~~~~~~~~~~~~~~~~~~
 
-``tclsh tests/run.tcl test_sizing`` holds the engine against hand figures and against ngspice runs written in the test, on the 6.8 nH design with an 80 ns SR time at tt, 27 C. The figures below are from that run.
+``tclsh tests/run.tcl test_sizing`` holds the engine against hand figures and against ngspice runs written in the test, on the 6.8 nH design with an 80 ns SR time at tt, 27 C, which stays fixed while the chosen design moves. The figures below are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -374,27 +376,37 @@ Checks of the engine
      - kicked tank at three tail currents
      - 15 %
    * - SA-state resonance of code 7 (MHz)
-     - 403.960
-     - 403.954
+     - 403.876
+     - 403.872
      - .ac of the tank as built
      - 0.2 %
    * - noise factor F
-     - 2.177
-     - 2.152
+     - 2.272
+     - 2.243
      - .noise of the tank as built
      - 5 %
-   * - SA-state resonance of code 5 (MHz)
-     - 409.711
-     - 409.711
-     - hand, from the bank's capacitances
-     - 1e-6
+   * - release decay rate (1/us)
+     - 93.5
+     - 98.0
+     - the tank as built, kicked with the switches on
+     - 15 %
    * - common-mode settling at QUENCH rise (ns)
-     - 5.9
-     - 5.7
+     - 6.1
+     - 4.8
      - two quench cycles with the whole bank on
      - 30 %
+   * - SA-state resonance of code 5 (MHz)
+     - 410.137
+     - 410.137
+     - hand, from the bank's capacitances
+     - 1e-6
+   * - thermal bound at a 300 uA SA current
+     - 10.576
+     - 10.576
+     - hand, from the quad's figures
+     - 1e-6
 
-In the settling run, holds gated by QUENCH keep the bank's switch nodes at -0.05 V or above, while holds left on let them dip to -0.24 V as the common mode falls, which is review case R3. The test also holds the picks of the engine in both orders, each limit just inside and just past, and every refusal listed above.
+In the settling run, holds gated by QUENCH keep the bank's switch nodes at -0.05 V or above, while holds left on let them dip to -0.25 V as the common mode falls, which is review case R3. The test also holds the engine's picks in both orders, each limit just inside and just past, the switch sizing and loads by hand, and the refusals of an inductance outside the study, the kit nokit, an unknown option or corner, a missing or garbled table, and a limits file in other units, without its area row or without tt.
 
 .. The section below is generated by sizing/sro.tcl (make sizing). Edit the engine, not this text.
 
@@ -428,133 +440,133 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
      - 
    * - 3.3
      - 100
-     - 96 x 4 um, nfet x8 at L 0.3 um
-     - 5.98 (fs 125)
-     - 5.68 (fs 125)
-     - 1.70
-     - 278.8 (ff 125)
-     - 65971
+     - 128 x 4 um, nfet x8 at L 0.3 um
+     - 6.04 (fs 125)
+     - 5.65 (fs 125)
+     - 1.69
+     - 238.0 (ff 125)
+     - 68217
      - 96.7
      - current, sensitivity, area
    * - 3.9
      - 100
      - 96 x 4 um, nfet x8 at L 0.3 um
-     - 5.64 (fs 125)
-     - 5.33 (fs 125)
-     - 1.60
-     - 230.3 (ff 125)
-     - 57369
-     - 95.3
+     - 5.61 (fs 125)
+     - 5.27 (fs 125)
+     - 1.58
+     - 195.0 (ff 125)
+     - 57478
+     - 96.2
      - current, sensitivity, area
    * - 4.7
      - 100
      - 64 x 4 um, nfet x8 at L 0.3 um
-     - 5.16 (fs 125)
-     - 4.83 (fs 125)
-     - 1.45
-     - 189.5 (ff 125)
-     - 46999
-     - 95.0
+     - 5.17 (fs 125)
+     - 4.75 (fs 125)
+     - 1.42
+     - 157.4 (ff 125)
+     - 47211
+     - 95.9
      - current, sensitivity, area
    * - 5.6
      - 100
-     - 48 x 4 um, nfet x8 at L 0.3 um
-     - 4.49 (fs 125)
-     - 4.42 (fs 125)
-     - 1.33
-     - 164.3 (ff 125)
-     - 39612
-     - 85.9
-     - current, sensitivity
+     - 64 x 4 um, nfet x4 at L 0.5 um
+     - 4.72 (fs 125)
+     - 4.23 (fs 125)
+     - 1.27
+     - 139.8 (ff 125)
+     - 39434
+     - 86.8
+     - sensitivity
    * - 6.8
-     - 80
-     - 96 x 4 um, nfet x8 at L 0.5 um
+     - 100
+     - 96 x 4 um, nfet x8 at L 0.3 um
      - 4.18 (fs 125)
-     - 4.01 (fs 125)
-     - 1.20
-     - 134.0 (fs 125)
-     - 41378
-     - 87.5
+     - 3.75 (fs 125)
+     - 1.13
+     - 119.2 (fs 125)
+     - 40305
+     - 87.7
      - sensitivity, area
    * - 8.2
      - 100
-     - 96 x 4 um, nfet x8 at L 0.5 um
-     - 3.59 (fs 125)
-     - 3.58 (fs 125)
-     - 1.07
-     - 119.2 (fs 125)
-     - 38325
-     - 92.7
-     - sensitivity
+     - 128 x 4 um, nfet x8 at L 0.3 um
+     - 3.46 (fs 125)
+     - 3.38 (fs 125)
+     - 1.01
+     - 110.1 (fs 125)
+     - 40741
+     - 92.6
+     - sensitivity, area
    * - 10.0
-     - 60
+     - 100
      - 128 x 4 um, nfet x8 at L 0.5 um
-     - 3.27 (fs 125)
-     - 3.11 (fs 125)
-     - 0.93
-     - 110.9 (fs 125)
-     - 39923
+     - 3.34 (fs 125)
+     - 3.14 (fs 125)
+     - 0.94
+     - 101.2 (fs 125)
+     - 40309
      - 83.3
-     - sensitivity
+     - sensitivity, area
    * - 12.0
-     - 60
+     - 100
      - 128 x 4 um, nfet x8 at L 0.5 um
-     - 3.03 (fs 125)
-     - 2.80 (fs 125)
-     - 0.84
-     - 98.5 (fs 125)
-     - 37680
-     - 95.3
+     - 3.07 (fs 125)
+     - 2.83 (fs 125)
+     - 0.85
+     - 91.1 (fs 125)
+     - 38254
+     - 95.5
      - sensitivity
 
-The engine chose 8.2 nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio. It misses the sensitivity row, which stays on the pending list with these figures. The worst ratio is 3.59 at fs 125 with the chosen code's offset and 3.58 at fs 125 at half a bank step. The largest average current is 119.2 uA at fs 125, and the area is 38325 um2.
+The engine chose 5.6 nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio at half a bank step. It misses the sensitivity row, which stays on the pending list with these figures. The worst ratio is 4.72 at fs 125 with the chosen code's offset and 4.23 at fs 125 at half a bank step. The largest average current is 139.8 uA at ff 125, and the area is 39434 um2.
 
-.. list-table:: Sizes at 8.2 nH
+.. list-table:: Sizes at 5.6 nH
    :header-rows: 1
 
    * - part
      - size
      - note
    * - quad pfet
-     - 384 um, L 0.35 um
-     - 96 fingers of 4 um a device
+     - 256 um, L 0.35 um
+     - 64 fingers of 4 um a device
    * - quad nfet
-     - 3072 um, L 0.5 um
-     - 1536 fingers of 2 um a device
+     - 1024 um, L 0.5 um
+     - 512 fingers of 2 um a device
    * - mirror unit
      - 2.00 uA at tt, 27 C
      - w 2 um, L 1 um
    * - SA base leg
-     - 36 units
+     - 62 units
      - enabled by QUENCH
    * - TRIM LSB
      - 8 units
      - bits of 1, 2, 4 and 8 LSB
    * - TRIM step
-     - 20.9 % of the least critical current
-     - 7 bits would hold a 0.05 step
+     - 12.3 % of the least critical current
+     - 6 bits would hold a 5 % step
    * - SR leg
-     - 133 units
+     - 104 units
      - enabled by REGEN for the last 100 ns
    * - bank unit
-     - MIM 16.25 x 16.25 um, switch 64 um
+     - MIM 21.25 x 21.25 um, switch 64 um
      - 2^k units a bit
    * - bank unit at tt, 27 C
-     - on 269 fF, 8.4 uS; off 11.5 fF, 6.61 uS
-     - Gp is 1203 uS; the off loss is the holds' and pull-ups'
+     - on 458 fF, 24.9 uS; off 11.7 fF, 6.84 uS
+     - Gp is 1761 uS; the off loss is the holds' and pull-ups'
    * - fixed array
-     - 11.42 pF at tt
+     - 22.39 pF at tt
      - cap_mim_m3_2 stacked over cap_mim_m3_1
    * - quench-off short
-     - 12 um
+     - 20 um
      - pfet, L 0.35 um
    * - quench-off side switches
-     - 4 um each
+     - 8 um each
      - pfet, L 0.35 um
 
-The 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 20.9 % of the least critical current. A step of 5 % would need 7 bits, which changes the port list. The block counts 129 devices after merging, against a budget of about 120.
+The 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 12.3 % of the least critical current. A step of 5 % would need 6 bits, which changes the port list. The block counts 129 devices after merging, against a budget of about 120.
 
-The quad is picked by the rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within 30 mV of the closest tail, within the current row" from 144 candidates (nfet length, nfet over pfet width, pfet fingers). Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give.
+The quad is picked by the rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within 30 mV of the closest tail, within the current and area rows" from 144 candidates (nfet length, nfet over pfet width, pfet fingers). Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give.
 
 .. list-table:: Quad at each point
    :header-rows: 1
@@ -571,170 +583,170 @@ The quad is picked by the rule "no quad keeps the tail in saturation at every po
      - best pfet fingers alone
      - gain over the fixed quad
    * - tt, -40 C
-     - 12.27
-     - 12.79
-     - 5.57
-     - 0.318
-     - 0.215
+     - 11.02
+     - 11.62
+     - 2.13
+     - 0.228
+     - 0.159
      - 0.299
-     - 8.5
-     - 2.00
-     - 384 (0.5 um, x8)
-     - 1.09
-   * - tt, 27 C
-     - 10.10
-     - 10.54
-     - 5.47
-     - 0.467
-     - 0.366
-     - 0.311
-     - 9.3
-     - 2.12
-     - 384 (0.5 um, x8)
+     - 11.0
+     - 2.10
+     - 192 (0.3 um, x1)
      - 1.08
+   * - tt, 27 C
+     - 9.15
+     - 9.59
+     - 2.11
+     - 0.364
+     - 0.296
+     - 0.311
+     - 13.0
+     - 2.24
+     - 192 (0.3 um, x1)
+     - 1.09
    * - tt, 125 C
-     - 7.35
-     - 8.30
-     - 5.50
-     - 0.647
-     - 0.555
+     - 6.92
+     - 7.50
+     - 2.14
+     - 0.525
+     - 0.463
      - 0.302
-     - 10.8
-     - 2.41
-     - 96 (0.5 um, x8)
-     - 1.00
+     - 16.5
+     - 2.56
+     - 96 (0.3 um, x4)
+     - 1.04
    * - ss, -40 C
-     - 12.35
-     - 12.86
-     - 5.58
-     - 0.206
-     - 0.121
+     - 11.09
+     - 11.74
+     - 2.12
+     - 0.126
+     - 0.067
      - 0.280
-     - 7.4
-     - 2.02
-     - 384 (0.5 um, x8)
-     - 1.10
+     - 6.2
+     - 1.97
+     - 192 (0.3 um, x1)
+     - 1.08
    * - ss, 27 C
-     - 10.21
-     - 10.62
-     - 5.45
-     - 0.361
-     - 0.274
+     - 9.25
+     - 9.73
+     - 2.10
+     - 0.260
+     - 0.203
      - 0.294
-     - 7.8
-     - 2.09
-     - 384 (0.5 um, x8)
+     - 6.4
+     - 2.13
+     - 192 (0.3 um, x1)
      - 1.09
    * - ss, 125 C
-     - 7.95
-     - 8.43
-     - 5.40
-     - 0.562
-     - 0.475
+     - 7.31
+     - 7.69
+     - 2.11
+     - 0.437
+     - 0.381
      - 0.298
-     - 8.2
-     - 2.19
-     - 256 (0.5 um, x8)
-     - 1.03
+     - 6.9
+     - 2.28
+     - 192 (0.3 um, x1)
+     - 1.08
    * - ff, -40 C
-     - 12.18
-     - 12.73
-     - 5.60
-     - 0.423
-     - 0.307
+     - 10.95
+     - 11.53
+     - 2.15
+     - 0.335
+     - 0.253
      - 0.321
-     - 5.9
-     - 2.02
-     - 384 (0.5 um, x8)
-     - 1.07
+     - 11.2
+     - 2.13
+     - 192 (0.3 um, x1)
+     - 1.08
    * - ff, 27 C
-     - 9.84
-     - 10.46
-     - 5.53
-     - 0.565
-     - 0.454
+     - 8.97
+     - 9.47
+     - 2.13
+     - 0.465
+     - 0.387
      - 0.324
-     - 7.4
-     - 2.20
-     - 192 (0.5 um, x8)
-     - 1.03
+     - 14.3
+     - 2.33
+     - 192 (0.3 um, x1)
+     - 1.07
    * - ff, 125 C
-     - 5.68
-     - 8.06
-     - 5.67
-     - 0.712
-     - 0.623
+     - 5.97
+     - 7.27
+     - 2.21
+     - 0.598
+     - 0.533
      - 0.301
-     - 9.9
-     - 2.82
+     - 19.6
+     - 2.90
+     - 48 (0.3 um, x8)
+     - 1.06
+   * - sf, -40 C
+     - 11.17
+     - 11.74
+     - 2.12
+     - 0.139
+     - 0.072
+     - 0.347
+     - 11.4
+     - 2.05
+     - 192 (0.3 um, x1)
+     - 1.08
+   * - sf, 27 C
+     - 9.32
+     - 9.71
+     - 2.11
+     - 0.269
+     - 0.206
+     - 0.342
+     - 14.7
+     - 2.30
+     - 192 (0.3 um, x1)
+     - 1.09
+   * - sf, 125 C
+     - 7.37
+     - 7.66
+     - 2.11
+     - 0.449
+     - 0.386
+     - 0.313
+     - 20.3
+     - 2.49
+     - 192 (0.3 um, x1)
+     - 1.08
+   * - fs, -40 C
+     - 10.85
+     - 11.48
+     - 2.15
+     - 0.320
+     - 0.250
+     - 0.253
+     - 8.1
+     - 2.11
+     - 192 (0.3 um, x1)
+     - 1.08
+   * - fs, 27 C
+     - 8.73
+     - 9.43
+     - 2.13
+     - 0.452
+     - 0.383
+     - 0.270
+     - 7.9
+     - 2.22
+     - 96 (0.3 um, x4)
+     - 1.05
+   * - fs, 125 C
+     - 5.12
+     - 7.15
+     - 2.24
+     - 0.568
+     - 0.512
+     - 0.278
+     - 5.8
+     - 2.79
      - 24 (0.3 um, x8)
      - 1.19
-   * - sf, -40 C
-     - 12.48
-     - 12.89
-     - 5.56
-     - 0.228
-     - 0.127
-     - 0.347
-     - 5.9
-     - 1.93
-     - 384 (0.5 um, x8)
-     - 1.10
-   * - sf, 27 C
-     - 10.30
-     - 10.67
-     - 5.46
-     - 0.379
-     - 0.279
-     - 0.342
-     - 7.5
-     - 2.06
-     - 384 (0.5 um, x8)
-     - 1.10
-   * - sf, 125 C
-     - 8.06
-     - 8.46
-     - 5.43
-     - 0.576
-     - 0.478
-     - 0.313
-     - 10.2
-     - 2.25
-     - 384 (0.5 um, x8)
-     - 1.05
-   * - fs, -40 C
-     - 12.04
-     - 12.66
-     - 5.58
-     - 0.411
-     - 0.307
-     - 0.253
-     - 10.1
-     - 2.04
-     - 384 (0.5 um, x8)
-     - 1.06
-   * - fs, 27 C
-     - 9.47
-     - 10.36
-     - 5.54
-     - 0.544
-     - 0.450
-     - 0.270
-     - 9.4
-     - 2.29
-     - 128 (0.5 um, x8)
-     - 1.00
-   * - fs, 125 C
-     - 4.50
-     - 7.83
-     - 5.82
-     - 0.660
-     - 0.592
-     - 0.278
-     - 8.2
-     - 3.28
-     - 16 (0.3 um, x8)
-     - 1.56
 
 .. list-table:: Predictions at each point
    :header-rows: 1
@@ -752,249 +764,267 @@ The quad is picked by the rule "no quad keeps the tail in saturation at every po
      - ratio at 100 uV, chosen / half step
      - thermal bound
      - ratio at 30 uV, chosen / half step
+     - ON envelope, linear (mV)
      - average current (uA)
      - release (ns)
      - frequency error (%)
    * - tt, -40 C
-     - 106.4
-     - 1
-     - 10.5
-     - 14.6
-     - 60.5
-     - 55.6
-     - 7
-     - -0.07
-     - 1.38
-     - 7.08 / 6.13
-     - 15.37
-     - 2.12 / 1.84
-     - 64.3
-     - 75.9
-     - 0.046
-   * - tt, 27 C
-     - 130.2
-     - 3
-     - 7.7
-     - 12.2
-     - 78.0
-     - 63.2
-     - 7
-     - 0.99
-     - 1.39
-     - 5.74 / 5.30
-     - 12.17
-     - 1.72 / 1.59
-     - 69.3
-     - 81.1
-     - 0.262
-   * - tt, 125 C
-     - 181.3
-     - 7
-     - 1.0
-     - 8.94
-     - 98.8
-     - 72.5
-     - 7
-     - 0.73
-     - 1.39
-     - 4.91 / 4.34
-     - 8.89
-     - 1.47 / 1.30
-     - 86.6
-     - 86.2
-     - 0.062
-   * - ss, -40 C
-     - 104.6
-     - 3
-     - 4.5
-     - 14.2
-     - 75.6
-     - 62.9
-     - 1
-     - 1.03
-     - 1.58
-     - 6.62 / 5.88
-     - 16.04
-     - 1.99 / 1.76
-     - 57.4
-     - 83.9
-     - 0.129
-   * - ss, 27 C
-     - 126.9
-     - 5
-     - 6.2
-     - 12.8
-     - 97.0
-     - 70.6
+     - 177.3
      - 2
-     - -0.73
-     - 1.56
-     - 6.08 / 5.15
-     - 12.71
-     - 1.82 / 1.54
-     - 61.6
-     - 87.4
-     - 0.345
-   * - ss, 125 C
-     - 163.6
-     - 8
-     - 5.8
+     - 4.8
      - 11.6
-     - 124.9
-     - 79.7
-     - 2
-     - -0.18
-     - 1.57
-     - 5.48 / 4.37
-     - 9.62
-     - 1.64 / 1.31
-     - 71.9
-     - 92.7
-     - 0.145
-   * - ff, -40 C
-     - 104.6
-     - 0
-     - 5.8
-     - 10.4
-     - 47.5
-     - 50.0
-     - 14
-     - -0.68
-     - 1.20
-     - 6.82 / 6.33
-     - 14.79
-     - 2.05 / 1.90
-     - 74.9
-     - 70.6
-     - 0.043
-   * - ff, 27 C
-     - 131.3
-     - 2
-     - 0.8
-     - 8.41
-     - 61.7
-     - 57.4
-     - 14
-     - 0.08
-     - 1.21
-     - 6.03 / 5.38
-     - 11.65
-     - 1.81 / 1.61
-     - 80.9
-     - 76.2
-     - 0.103
-   * - ff, 125 C
-     - 233.1
+     - 127.0
+     - 80.8
      - 7
-     - 2.4
-     - 8.84
-     - 84.4
-     - 66.7
-     - 13
-     - 0.95
-     - 1.22
-     - 4.37 / 4.16
-     - 7.34
-     - 1.31 / 1.25
-     - 109.9
-     - 81.9
-     - 0.048
-   * - sf, -40 C
-     - 102.0
-     - 1
-     - 10.4
-     - 15.6
-     - 61.8
-     - 56.3
-     - 14
-     - -0.24
-     - 1.21
-     - 7.19 / 6.47
-     - 15.80
-     - 2.16 / 1.94
-     - 61.8
-     - 87.4
-     - 0.221
-   * - sf, 27 C
-     - 125.5
-     - 3
-     - 6.5
-     - 12.1
-     - 77.8
-     - 63.5
-     - 14
-     - 0.83
-     - 1.22
-     - 5.96 / 5.58
-     - 12.50
-     - 1.79 / 1.67
-     - 67.5
-     - 89.3
-     - 0.239
-   * - sf, 125 C
-     - 164.4
-     - 6
-     - 2.1
-     - 9.75
-     - 96.8
-     - 71.5
-     - 14
-     - 1.12
-     - 1.22
-     - 4.78 / 4.68
-     - 9.41
-     - 1.43 / 1.40
-     - 80.2
-     - 92.4
-     - 0.098
-   * - fs, -40 C
-     - 109.9
-     - 1
-     - 12.6
-     - 14.6
-     - 61.6
-     - 55.9
-     - 1
-     - 1.03
-     - 1.58
-     - 6.45 / 5.77
-     - 14.98
-     - 1.93 / 1.73
-     - 65.0
-     - 69.7
-     - 0.408
-   * - fs, 27 C
-     - 138.9
-     - 4
-     - 1.1
-     - 8.9
-     - 77.4
-     - 64.2
-     - 1
-     - 1.41
-     - 1.59
-     - 5.07 / 4.85
-     - 11.69
-     - 1.52 / 1.46
-     - 75.0
-     - 75.7
-     - 0.017
-   * - fs, 125 C
-     - 290.4
+     - -0.45
+     - 1.64
+     - 8.72 / 6.90
+     - 14.58
+     - 2.62 / 2.07
+     - 23.5
+     - 80.1
+     - 69.5
+     - 0.331
+   * - tt, 27 C
+     - 217.4
+     - 5
+     - 6.1
      - 12
-     - 3.9
-     - 9.82
-     - 105.8
-     - 73.8
+     - 168.0
+     - 91.4
+     - 7
+     - -0.28
+     - 1.64
+     - 7.70 / 5.89
+     - 11.41
+     - 2.31 / 1.77
+     - 9.7
+     - 88.7
+     - 73.9
+     - 0.263
+   * - tt, 125 C
+     - 296.8
+     - 11
+     - 1.4
+     - 9.9
+     - 212.0
+     - 105.4
+     - 7
+     - -0.50
+     - 1.63
+     - 6.23 / 4.76
+     - 8.18
+     - 1.87 / 1.43
+     - 6.4
+     - 114.8
+     - 78.5
+     - 0.272
+   * - ss, -40 C
+     - 168.6
+     - 4
+     - 7.2
+     - 13.8
+     - 166.4
+     - 90.8
+     - 1
+     - -1.17
+     - 1.84
+     - 8.18 / 6.62
+     - 15.37
+     - 2.46 / 1.99
+     - 9.8
+     - 69.6
+     - 77.3
+     - 0.431
+   * - ss, 27 C
+     - 202.6
+     - 8
+     - 2.5
+     - 10.4
+     - 199.7
+     - 101.9
+     - 1
+     - -1.02
+     - 1.84
+     - 7.21 / 5.54
+     - 12.18
+     - 2.16 / 1.66
+     - 7.2
+     - 80.6
+     - 82.2
+     - 0.412
+   * - ss, 125 C
+     - 257.4
+     - 13
+     - 0.6
+     - 9.3
+     - 251.1
+     - 115.3
+     - 1
+     - -1.08
+     - 1.84
+     - 6.01 / 4.59
+     - 9.23
+     - 1.80 / 1.38
+     - 4.8
+     - 98.0
+     - 86.8
+     - 0.402
+   * - ff, -40 C
+     - 178.7
      - 0
-     - 1.53
+     - 5.0
+     - 10.6
+     - 101.8
+     - 72.6
+     - 14
+     - 1.08
+     - 1.45
+     - 7.85 / 7.21
+     - 14.03
+     - 2.35 / 2.16
+     - 56.1
+     - 88.3
+     - 63.8
+     - 0.003
+   * - ff, 27 C
+     - 224.4
+     - 3
+     - 4.0
+     - 10.3
+     - 133.7
+     - 83.0
+     - 14
+     - 1.17
+     - 1.45
+     - 6.57 / 6.10
+     - 10.85
+     - 1.97 / 1.83
+     - 20.2
+     - 99.2
+     - 68.5
+     - 0.060
+   * - ff, 125 C
+     - 354.4
+     - 10
+     - 0.9
+     - 9.58
+     - 175.9
+     - 96.5
+     - 14
+     - 0.65
+     - 1.45
+     - 5.68 / 4.77
+     - 6.80
+     - 1.70 / 1.43
+     - 9.9
+     - 139.8
+     - 73.2
+     - 0.011
+   * - sf, -40 C
+     - 175.6
+     - 2
+     - 7.7
+     - 14.5
+     - 132.2
+     - 81.2
+     - 14
+     - 1.25
+     - 1.46
+     - 7.80 / 7.39
+     - 14.86
+     - 2.34 / 2.22
+     - 18.9
+     - 76.9
+     - 79.0
+     - 0.100
+   * - sf, 27 C
+     - 216.9
+     - 6
+     - 0.8
+     - 10.3
+     - 158.8
+     - 91.8
+     - 14
+     - 1.36
+     - 1.46
+     - 6.30 / 6.13
+     - 11.55
+     - 1.89 / 1.84
+     - 13.1
+     - 91.2
+     - 80.7
+     - 0.160
+   * - sf, 125 C
+     - 287.3
+     - 10
+     - 5.3
+     - 12.5
+     - 217.0
+     - 103.4
+     - 14
+     - 1.33
+     - 1.46
+     - 5.37 / 5.16
+     - 8.40
+     - 1.61 / 1.55
+     - 5.5
+     - 108.0
+     - 82.5
+     - 0.176
+   * - fs, -40 C
+     - 175.4
+     - 2
+     - 2.9
+     - 9.77
+     - 128.1
+     - 81.8
+     - 1
+     - -1.41
+     - 1.83
+     - 7.36 / 6.42
+     - 14.44
+     - 2.21 / 1.93
+     - 24.2
+     - 81.0
+     - 63.6
+     - 0.315
+   * - fs, 27 C
+     - 217.7
+     - 5
+     - 5.3
+     - 10.6
+     - 171.8
+     - 92.9
+     - 1
+     - -1.31
+     - 1.83
+     - 6.57 / 5.49
+     - 11.29
+     - 1.97 / 1.65
+     - 9.4
+     - 89.7
+     - 69.5
+     - 0.377
+   * - fs, 125 C
+     - 366.3
+     - 13
+     - 4.2
+     - 10.2
+     - 223.7
+     - 105.4
+     - 0
      - 1.55
-     - 3.59 / 3.58
-     - 6.34
-     - 1.08 / 1.07
-     - 119.2
-     - 83.2
-     - 0.219
+     - 1.82
+     - 4.72 / 4.23
+     - 6.88
+     - 1.41 / 1.27
+     - 5.3
+     - 134.6
+     - 77.0
+     - 0.270
+
+The SR leg is the largest that keeps the ON envelope of a 100 uV input below 50 mV at every point, where the quad's large-signal Gm has fallen by about 10 %, but never less than takes Gm 10 % above G0. Taken as linear, the envelope at the end of the on-time runs from 4.8 mV to 56.1 mV, because the SR leg is fixed while Gm/I moves with the corner. At 1 of the 15 points (ff, -40 C) it passes 50 mV, so the ratio there is a figure of the linear model.
 
 The rise times run from 1 to 100 mV, under the SR step and under a slope from the SA to the SR Gm over the SR time starting from a least envelope of 0.1 mV. The bank code is the one whose SA-state resonance is closest to 403.5 MHz, and the frequency error is the free-running one at the SR current.
 
@@ -1006,69 +1036,69 @@ The rise times run from 1 to 100 mV, under the SR step and under a slope from th
      - free-running (MHz)
      - shift (%)
    * - 0
-     - 425.32
-     - 419.82
-     - 1.31
+     - 427.98
+     - 427.05
+     - 0.22
    * - 1
-     - 422.14
-     - 416.77
-     - 1.29
+     - 424.16
+     - 423.25
+     - 0.22
    * - 2
-     - 419.04
-     - 413.78
-     - 1.27
+     - 420.45
+     - 419.56
+     - 0.21
    * - 3
-     - 416.00
-     - 410.86
-     - 1.25
+     - 416.83
+     - 415.96
+     - 0.21
    * - 4
-     - 413.03
-     - 407.99
-     - 1.23
+     - 413.30
+     - 412.45
+     - 0.20
    * - 5
-     - 410.12
-     - 405.19
-     - 1.22
+     - 409.85
+     - 409.03
+     - 0.20
    * - 6
-     - 407.28
-     - 402.44
-     - 1.20
+     - 406.50
+     - 405.70
+     - 0.20
    * - 7
-     - 404.49
-     - 399.75
-     - 1.18
+     - 403.22
+     - 402.44
+     - 0.19
    * - 8
-     - 401.75
-     - 397.11
-     - 1.17
+     - 400.02
+     - 399.26
+     - 0.19
    * - 9
-     - 399.07
-     - 394.52
-     - 1.15
+     - 396.90
+     - 396.15
+     - 0.19
    * - 10
-     - 396.45
-     - 391.99
-     - 1.14
+     - 393.85
+     - 393.12
+     - 0.19
    * - 11
-     - 393.87
-     - 389.50
-     - 1.12
+     - 390.87
+     - 390.15
+     - 0.18
    * - 12
-     - 391.35
-     - 387.05
-     - 1.11
+     - 387.95
+     - 387.25
+     - 0.18
    * - 13
-     - 388.87
-     - 384.66
-     - 1.10
+     - 385.10
+     - 384.42
+     - 0.18
    * - 14
-     - 386.44
-     - 382.30
-     - 1.08
+     - 382.31
+     - 381.64
+     - 0.17
    * - 15
-     - 384.06
-     - 379.99
-     - 1.07
+     - 379.58
+     - 378.93
+     - 0.17
 
 .. list-table:: Current and common mode at each point
    :header-rows: 1
@@ -1086,185 +1116,185 @@ The rise times run from 1 to 100 mV, under the SR step and under a slope from th
      - kick of a 0.1 % mismatch (uV)
      - side-switch leakage (uA)
    * - tt, -40 C
-     - 28.6
-     - 28.8
+     - 50.6
+     - 22.5
      - 6.9
-     - 64.3
-     - 0.39
-     - 0.91
-     - 7.0
-     - 9.6
-     - 4.8
-     - 1.98
+     - 80.1
+     - 0.44
+     - 0.99
+     - 11.7
+     - 5.9
+     - 2.9
+     - 2.40
      - 0.00
    * - tt, 27 C
-     - 36.0
-     - 26.6
+     - 61.3
+     - 20.8
      - 6.6
-     - 69.3
-     - 0.28
-     - 0.71
-     - 5.0
-     - 5.9
-     - 3.0
-     - 2.50
+     - 88.7
+     - 0.33
+     - 0.67
+     - 8.8
+     - 3.3
+     - 1.6
+     - 2.90
      - 0.00
    * - tt, 125 C
-     - 53.8
-     - 25.9
+     - 87.8
+     - 20.3
      - 6.8
-     - 86.6
-     - 0.14
-     - 0.54
-     - 2.8
-     - 3.0
-     - 1.5
-     - 3.73
-     - 0.10
-   * - ss, -40 C
-     - 30.0
-     - 22.1
-     - 5.3
-     - 57.4
-     - 0.49
-     - 1.54
-     - 10.2
-     - 15.4
-     - 7.7
-     - 2.08
-     - 0.00
-   * - ss, 27 C
-     - 35.7
-     - 20.8
-     - 5.1
-     - 61.6
-     - 0.37
-     - 1.13
-     - 7.7
-     - 9.5
-     - 4.7
-     - 2.48
-     - 0.00
-   * - ss, 125 C
-     - 46.2
-     - 20.5
-     - 5.2
-     - 71.9
-     - 0.22
-     - 0.80
-     - 4.7
-     - 5.2
-     - 2.6
-     - 3.21
-     - 0.02
-   * - ff, -40 C
-     - 29.6
-     - 36.4
-     - 8.9
-     - 74.9
-     - 0.29
-     - 0.56
-     - 4.6
-     - 5.6
-     - 2.8
-     - 2.05
-     - 0.00
-   * - ff, 27 C
-     - 39.1
-     - 33.3
-     - 8.5
-     - 80.9
-     - 0.19
-     - 0.46
-     - 3.0
-     - 3.5
-     - 1.8
-     - 2.71
-     - 0.01
-   * - ff, 125 C
-     - 68.3
-     - 32.9
-     - 8.7
-     - 109.9
-     - 0.09
-     - 0.32
-     - 1.5
+     - 114.8
+     - 0.20
+     - 0.41
+     - 5.4
      - 1.4
      - 0.7
-     - 4.73
-     - 0.53
+     - 4.16
+     - 0.20
+   * - ss, -40 C
+     - 47.0
+     - 17.3
+     - 5.3
+     - 69.6
+     - 0.54
+     - 1.49
+     - 16.2
+     - 9.6
+     - 4.8
+     - 2.22
+     - 0.00
+   * - ss, 27 C
+     - 59.2
+     - 16.3
+     - 5.1
+     - 80.6
+     - 0.43
+     - 1.05
+     - 12.8
+     - 5.3
+     - 2.7
+     - 2.81
+     - 0.00
+   * - ss, 125 C
+     - 76.7
+     - 16.0
+     - 5.2
+     - 98.0
+     - 0.28
+     - 0.65
+     - 8.4
+     - 2.5
+     - 1.3
+     - 3.63
+     - 0.04
+   * - ff, -40 C
+     - 50.9
+     - 28.5
+     - 8.9
+     - 88.3
+     - 0.34
+     - 0.58
+     - 8.0
+     - 3.4
+     - 1.7
+     - 2.41
+     - 0.00
+   * - ff, 27 C
+     - 64.6
+     - 26.1
+     - 8.5
+     - 99.2
+     - 0.24
+     - 0.41
+     - 5.6
+     - 1.9
+     - 1.0
+     - 3.06
+     - 0.03
+   * - ff, 125 C
+     - 105.4
+     - 25.7
+     - 8.7
+     - 139.8
+     - 0.14
+     - 0.25
+     - 3.2
+     - 0.7
+     - 0.4
+     - 4.51
+     - 1.06
    * - sf, -40 C
-     - 27.4
-     - 27.6
+     - 48.6
+     - 21.6
      - 6.7
-     - 61.8
-     - 0.53
-     - 1.27
-     - 8.6
+     - 76.9
+     - 0.58
+     - 1.41
      - 13.9
-     - 7.0
-     - 1.90
+     - 8.7
+     - 4.3
+     - 2.30
      - 0.00
    * - sf, 27 C
-     - 35.2
-     - 26.0
+     - 64.5
+     - 20.3
      - 6.3
-     - 67.5
-     - 0.42
+     - 91.2
+     - 0.48
      - 0.99
-     - 6.7
-     - 8.4
-     - 4.2
-     - 2.44
+     - 11.2
+     - 4.6
+     - 2.3
+     - 3.06
      - 0.00
    * - sf, 125 C
-     - 48.3
-     - 25.5
+     - 81.6
+     - 19.9
      - 6.4
-     - 80.2
-     - 0.27
-     - 0.73
-     - 4.4
-     - 4.5
-     - 2.3
-     - 3.35
+     - 108.0
+     - 0.33
+     - 0.60
+     - 7.7
+     - 2.2
+     - 1.1
+     - 3.86
      - 0.01
    * - fs, -40 C
-     - 28.8
-     - 29.0
+     - 51.1
+     - 22.7
      - 7.2
-     - 65.0
-     - 0.25
-     - 0.59
-     - 4.9
-     - 6.2
-     - 3.1
-     - 2.00
+     - 81.0
+     - 0.30
+     - 0.63
+     - 8.8
+     - 3.7
+     - 1.9
+     - 2.42
      - 0.00
    * - fs, 27 C
-     - 41.2
-     - 26.9
+     - 61.8
+     - 21.0
      - 6.9
-     - 75.0
-     - 0.15
-     - 0.53
-     - 3.1
-     - 3.8
-     - 1.9
-     - 2.86
-     - 0.04
+     - 89.7
+     - 0.19
+     - 0.43
+     - 5.7
+     - 2.1
+     - 1.0
+     - 2.93
+     - 0.08
    * - fs, 125 C
-     - 83.7
-     - 28.1
+     - 105.2
+     - 22.0
      - 7.4
-     - 119.2
-     - 0.07
-     - 0.35
-     - 1.6
-     - 1.3
-     - 0.6
-     - 5.80
-     - 1.08
+     - 134.6
+     - 0.11
+     - 0.25
+     - 3.2
+     - 0.7
+     - 0.3
+     - 4.41
+     - 2.16
 
 The charge at QUENCH rise comes back from VDD when the quench-off switches pull the tank up again, so it is part of the SA charge and the average does not count it twice. With the bank's holds gated by QUENCH the capacitors keep their charge, and only the quad and the switches are charged. Stiff holds with the whole bank on would add the bank's MIM, as the column shows.
 
@@ -1275,28 +1305,28 @@ The charge at QUENCH rise comes back from VDD when the quench-off switches pull 
      - area (um2)
      - devices after merging
    * - quad
-     - 11122
+     - 4153
      - 12
    * - bank
-     - 13525
+     - 18552
      - 52
    * - fixed
-     - 2906
+     - 5694
      - 2
    * - mirror
-     - 1756
+     - 1738
      - 14
    * - switches
-     - 33
+     - 59
      - 3
    * - bias
      - 139
      - 46
    * - routing
-     - 8844
+     - 9100
      - 
    * - total
-     - 38325
+     - 39434
      - 129
 
 .. list-table:: Halved quad (fault gm_width_halved)
@@ -1309,92 +1339,92 @@ The charge at QUENCH rise comes back from VDD when the quench-off switches pull 
      - ratio, halved quad
      - sensitivity row
    * - tt, -40 C
-     - 113.0
-     - 2
-     - 7.08
-     - 1.27
+     - 193.3
+     - 3
+     - 8.72
+     - 8.67
      - the row fails without the fault
    * - tt, 27 C
-     - 137.9
-     - 4
-     - 5.74
-     - 1.17
+     - 237.1
+     - 7
+     - 7.70
+     - 7.35
      - the row fails without the fault
    * - tt, 125 C
-     - 187.1
-     - 7
-     - 4.91
-     - 0.91
+     - 321.9
+     - 12
+     - 6.23
+     - 6.33
      - the row fails without the fault
    * - ss, -40 C
-     - 111.3
-     - 3
-     - 6.62
-     - 6.16
+     - 182.6
+     - 5
+     - 8.18
+     - 8.09
      - the row fails without the fault
    * - ss, 27 C
-     - 134.6
-     - 6
-     - 6.08
-     - 5.52
+     - 219.2
+     - 9
+     - 7.21
+     - 7.01
      - the row fails without the fault
    * - ss, 125 C
-     - 172.2
-     - 9
-     - 5.48
-     - 5.02
+     - 278.9
+     - 14
+     - 6.01
+     - 5.88
      - the row fails without the fault
    * - ff, -40 C
-     - 110.6
-     - 0
-     - 6.82
-     - 0.16
+     - 195.6
+     - 1
+     - 7.85
+     - 1.33
      - the row fails without the fault
    * - ff, 27 C
-     - 138.2
-     - 2
-     - 6.03
-     - 0.09
+     - 245.3
+     - 4
+     - 6.57
+     - 1.13
      - the row fails without the fault
    * - ff, 125 C
-     - 218.1
-     - 6
-     - 4.37
-     - 0.11
+     - 364.2
+     - 10
+     - 5.68
+     - 0.85
      - the row fails without the fault
    * - sf, -40 C
-     - 108.5
-     - 2
-     - 7.19
-     - 0.17
+     - 190.5
+     - 3
+     - 7.80
+     - 1.38
      - the row fails without the fault
    * - sf, 27 C
-     - 133.1
-     - 4
-     - 5.96
-     - 0.11
+     - 235.8
+     - 7
+     - 6.30
+     - 1.16
      - the row fails without the fault
    * - sf, 125 C
-     - 173.3
-     - 6
-     - 4.78
-     - 0.06
+     - 314.5
+     - 12
+     - 5.37
+     - 0.90
      - the row fails without the fault
    * - fs, -40 C
-     - 116.8
-     - 2
-     - 6.45
-     - 6.35
+     - 192.7
+     - 3
+     - 7.36
+     - 7.36
      - the row fails without the fault
    * - fs, 27 C
-     - 145.6
-     - 4
-     - 5.07
-     - 4.99
+     - 236.6
+     - 6
+     - 6.57
+     - 6.49
      - the row fails without the fault
    * - fs, 125 C
-     - 251.3
-     - 10
-     - 3.59
-     - 4.64
+     - 353.9
+     - 13
+     - 4.72
+     - 4.69
      - the row fails without the fault

@@ -179,7 +179,18 @@ proc kit::models {corner} {
         set lines [string map [list res_nom res_$res cap_nom cap_$cap \
             res_typical__cap_typical res_${res}__cap_$cap] $lines]
     }
-    return [split $lines \n]
+
+    # Stamp each model file's size and time, so that a cached run notices a kit changed in place
+    set stamps {}
+    foreach line [split $lines \n] {
+        if {[regexp {^\.include (\S+)$} $line -> path]} {
+            if {[catch {list [file size $path] [file mtime $path]} stamp]} {
+                error "cannot read the model file: $stamp"
+            }
+            lappend stamps "* $path [join $stamp { }]"
+        }
+    }
+    return [concat [split $lines \n] $stamps]
 }
 
 # Write the ngspice start-up file that the kit's models need

@@ -13,7 +13,7 @@ namespace eval quad {
     variable per_decade 10
     variable lowest 3e-8
     variable highest 2e-4
-    variable settle_currents {2e-6 5e-6 1.5e-5}
+    variable settle_currents {0.2e-6 1.5e-6 15e-6}
     variable settle_time 40e-9
     variable settle_band 0.01
     variable unit_current 2e-6

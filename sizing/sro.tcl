@@ -11,13 +11,12 @@ namespace eval sro {
     variable period 1e-6
     variable on_time 300e-9
     variable vdd 1.2
-    variable regen_time 80e-9
-    variable regen_times {60e-9 80e-9 100e-9}
+    variable regen_times {60e-9 100e-9}
     variable inputs {100e-6 30e-6}
     variable inductors {2.7e-9 3.3e-9 3.9e-9 4.7e-9 5.6e-9 6.8e-9 8.2e-9 10e-9 12e-9}
 
     # design margins
-    variable envelope_target 20e-3
+    variable envelope_limit 50e-3
     variable trim_bits 4
     variable trim_margin 0.05
     variable trim_step 0.05
@@ -77,6 +76,11 @@ proc sro::read_limits {path} {
 }
 sro::read_limits [file join $sro::root signoff sro.limits.toml]
 
+# Refuse a design for a reason of the circuit, which the study reports as no design
+proc sro::refuse {message} {
+    return -code error -errorcode {SRO DESIGN} $message
+}
+
 # Points and curves
 
 # List the 15 points as {corner temp}
@@ -99,7 +103,7 @@ proc sro::index {grid value} {
 # Interpolate a curve at one current, straight in log current
 proc sro::at_current {currents curve current} {
     if {$current <= 0 || $current < [lindex $currents 0] || $current > [lindex $currents end]} {
-        error "the current $current A per finger lies outside the characterised [lindex $currents 0] to [lindex $currents end] A"
+        refuse "the current $current A per finger lies outside the characterised [lindex $currents 0] to [lindex $currents end] A"
     }
     set index [index $currents $current]
     set low [lindex $currents $index]
@@ -116,6 +120,9 @@ proc sro::at_current {currents curve current} {
 # that never reaches the conductance within the sweep returns Inf.
 proc sro::current_for {currents gm_curve fingers conductance} {
     set target [expr {$conductance / $fingers}]
+    if {[lindex $gm_curve 0] >= $target} {
+        refuse "the quad reaches $conductance S below the least characterised current"
+    }
     set previous {}
     foreach current $currents gm $gm_curve {
         if {$previous ne "" && $gm >= $target && [lindex $previous 1] < $target} {
@@ -174,25 +181,41 @@ proc sro::pfet_off {corner temp vsd} {
 
 # Quad study
 
-# Estimate the average current of a quad at its critical current
+# Return the average current at each point of a quad with its own TRIM and SR legs
 #
-# With Gm about proportional to the tail current, the charge that the SR step
-# needs to grow the envelope by a given factor hardly depends on the SR current,
-# about 2C ln(gain) / (Gm/I), so the study takes that charge.
-proc sro::estimate_current {tank g0 critical bias} {
+# The quench-off switches and the bank do not exist yet, so the settling takes
+# the quad's alone and the loss is the G0 of the pass.
+proc sro::budget {data tank g0s quad points regen_time} {
     variable on_time
-    variable regen_time
     variable period
-    variable envelope_target
-    set c [dict get $tank c]
-    set gp [dict get $tank gp]
-    set start [expr {[lindex $sro::inputs 0] * $gp * ($on_time - $regen_time) / (2 * $c)}]
-    set charge [expr {2 * $c * log($envelope_target / $start) * $critical / $g0}]
-    return [expr {($critical * $on_time + $charge) / $period + $bias}]
+    set trim [size_trim $data $points]
+    set design [dict create quad $quad switches {short 0 side 0} bank {side 20}]
+    set sa {}
+    dict for {key state} $points {
+        lassign $key corner temp
+        set unit [dict get [mirror_state $data $corner $temp] unit]
+        set code [kept_code $trim $unit [dict get $state current]]
+        if {$code < 0} {
+            refuse "no TRIM code stays below critical at $corner, $temp C"
+        }
+        set current [trim_current $trim $unit $code]
+        set at [quad_state [dict get $data quad] $corner $temp [dict get $quad type] [dict get $quad fingers] $current]
+        dict set sa $key [dict merge [settling $data $design $corner $temp $current [dict get $at cm]] \
+            [dict create current $current gm [dict get $at gm]]]
+    }
+    set units [size_regen $data $tank $quad $g0s $sa $regen_time]
+    set found {}
+    dict for {key point} $sa {
+        lassign $key corner temp
+        set mirror [mirror_state $data $corner $temp]
+        dict set found $key [expr {([dict get $point current] * $on_time + $units * [dict get $mirror unit] * $regen_time) / $period
+            + [dict get $mirror bias]}]
+    }
+    return $found
 }
 
 # Evaluate one quad candidate at every point
-proc sro::candidate {data tank g0s type fingers} {
+proc sro::candidate {data tank g0s type fingers regen_time room} {
     variable headroom_margin
     set points {}
     set feasible 1
@@ -206,6 +229,8 @@ proc sro::candidate {data tank g0s type fingers} {
         if {$critical == Inf} {
             set feasible 0
             set worst_margin -Inf
+            set worst_merit 0
+            set worst_current Inf
             dict set points $key {}
             continue
         }
@@ -214,30 +239,43 @@ proc sro::candidate {data tank g0s type fingers} {
         set margin [expr {[dict get $state tail] - [dict get $mirror headroom]}]
         set noise [noise_factor [dict get $state noise] $g0 [dict get $tank gp] $temp]
         set merit [expr {$g0 / $critical / $noise}]
-        set current [estimate_current $tank $g0 $critical [dict get $mirror bias]]
         dict set state margin $margin
         dict set state f $noise
         dict set state merit $merit
-        dict set state estimate $current
         dict set points $key $state
         set worst_margin [expr {min($worst_margin, $margin)}]
         set worst_merit [expr {min($worst_merit, $merit)}]
-        set worst_current [expr {max($worst_current, $current)}]
     }
     if {$worst_margin < $headroom_margin} {
         set feasible 0
     }
+
+    # average current of the quad with its own TRIM and SR legs, before the bank and switches exist
+    if {$worst_current != Inf} {
+        if {[catch {budget $data $tank $g0s [dict create type $type fingers $fingers] $points $regen_time} currents options]} {
+            if {[dict get $options -errorcode] ne {SRO DESIGN}} {
+                return -options $options $currents
+            }
+            set worst_current Inf
+        } else {
+            dict for {key current} $currents {
+                dict set points $key estimate $current
+                set worst_current [expr {max($worst_current, $current)}]
+            }
+        }
+    }
+    set area [quad_area $type $fingers]
     return [dict create type $type fingers $fingers feasible $feasible margin $worst_margin \
-        merit $worst_merit current $worst_current points $points]
+        merit $worst_merit current $worst_current area $area fits [expr {$area <= $room}] points $points]
 }
 
 # Pick the quad for the largest worst (Gm/I)/F that keeps the tail and holds the current row
-proc sro::choose_quad {data tank g0s} {
+proc sro::choose_quad {data tank g0s regen_time room} {
     variable pfet_fingers
     set candidates {}
     foreach type [quad::types] {
         foreach fingers $pfet_fingers {
-            lappend candidates [candidate $data $tank $g0s [lindex $type 0] $fingers]
+            lappend candidates [candidate $data $tank $g0s [lindex $type 0] $fingers $regen_time $room]
         }
     }
     set best [pick $candidates]
@@ -246,18 +284,18 @@ proc sro::choose_quad {data tank g0s} {
 
 # Pick one candidate, easing the rules in turn and saying which one made the choice
 #
-# A quad that keeps the tail in saturation and holds the current row comes
-# first. Without one, the tail comes closest to its knee within the current
-# row, and of the quads within 30 mV of that the one with the largest worst
-# (Gm/I)/F is taken, because a tail far below its knee leaves the SR step no
-# current to add.
+# A quad that keeps the tail in saturation, holds the current row and fits the
+# area left by the rest of the block comes first. Without one, the tail comes
+# closest to its knee among those that hold the current row and fit, and of the
+# quads within 30 mV of that the one with the largest worst (Gm/I)/F is taken,
+# because a tail far below its knee leaves the SR step no current to add.
 proc sro::pick {candidates} {
     variable tail_slack
     set limit [dict get $sro::limits current]
     set held {}
     set within {}
     foreach candidate $candidates {
-        if {[dict get $candidate current] <= $limit} {
+        if {[dict get $candidate current] <= $limit && [dict get $candidate fits]} {
             lappend within $candidate
             if {[dict get $candidate feasible]} {
                 lappend held $candidate
@@ -266,7 +304,7 @@ proc sro::pick {candidates} {
     }
     if {[llength $held] > 0} {
         set chosen [largest $held merit]
-        dict set chosen rule "largest worst (Gm/I)/F that keeps the tail in saturation within the current row"
+        dict set chosen rule "largest worst (Gm/I)/F that keeps the tail in saturation within the current and area rows"
     } elseif {[llength $within] > 0} {
         set closest [dict get [largest $within margin] margin]
         set near {}
@@ -276,10 +314,10 @@ proc sro::pick {candidates} {
             }
         }
         set chosen [largest $near merit]
-        dict set chosen rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within [expr {round($tail_slack * 1000)}] mV of the closest tail, within the current row"
+        dict set chosen rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within [expr {round($tail_slack * 1000)}] mV of the closest tail, within the current and area rows"
     } elseif {[llength $candidates] > 0} {
         set chosen [least $candidates current]
-        dict set chosen rule "no quad holds the current row, so the least worst current"
+        dict set chosen rule "no quad holds the current and area rows, so the least worst current"
     } else {
         error "no quad candidate to pick from"
     }
@@ -357,7 +395,7 @@ proc sro::resonance {tank capacitance} {
     set l [dict get $tank l]
     set squared [expr {(1 - [dict get $tank rs] ** 2 * $capacitance / $l) / ($l * $capacitance)}]
     if {$squared <= 0} {
-        error "a capacitance of $capacitance F does not ring with the tank"
+        refuse "a capacitance of $capacitance F does not ring with the tank"
     }
     return [expr {sqrt($squared) / (2 * $theory::pi)}]
 }
@@ -399,7 +437,7 @@ proc sro::fit_bank {data tank others switch} {
             return [dict create side $side switch $switch fixed [expr {($floor + $ceiling) / 2}] spare [expr {$ceiling - $floor}]]
         }
     }
-    error "no unit side up to $last um covers the MIM and device spread with a $switch um switch"
+    refuse "no unit side up to $last um covers the MIM and device spread with a $switch um switch"
 }
 
 # Return the SA-state or free-running frequency of every code at a point
@@ -475,7 +513,7 @@ proc sro::size_switches {data tank capacitances} {
     set high 4000.0
     set slowest [release_time_all $data $tank $capacitances $high]
     if {[lindex $slowest 0] > $release_target} {
-        error "even a $high um short leaves a release of [lindex $slowest 0] s"
+        refuse "even a $high um short leaves a release of [lindex $slowest 0] s"
     }
     while {$high - $low > 0.05} {
         set middle [expr {($low + $high) / 2}]
@@ -517,10 +555,11 @@ proc sro::switch_off {data switches corner temp cm} {
     set side [dict get $switches side]
     set c [expr {[dict get $pswitch short coff_w] * $short + [dict get $pswitch coff_w] * $side / 2}]
 
-    # The tables start at VDS 0.2 V, so a smaller VSD is read there
+    # The tables start at VDS 0.2 V, so a smaller VSD is read there. The short's
+    # gate sits above its source, so VSG = 0 overstates its loss.
     set vsd [expr {max(0.2, min(1.0, $sro::vdd - $cm))}]
     lassign [pfet_off $corner $temp $vsd] id_w gds_w
-    return [dict create c $c g [expr {$gds_w * ($short + $side) / 2}] leak [expr {$id_w * $side}]]
+    return [dict create c $c g [expr {$gds_w * ($short + $side / 2.0)}] leak [expr {$id_w * $side}]]
 }
 
 # Area and devices
@@ -528,6 +567,10 @@ proc sro::switch_off {data switches corner temp cm} {
 # Return a leaf cell's drawn width and height in um from its Magic view
 proc sro::leaf_size {name} {
     variable root
+    variable leaves
+    if {[info exists leaves($name)]} {
+        return $leaves($name)
+    }
     set path [file join $root build mag $name.mag]
     if {[catch {open $path} channel]} {
         error "the leaf cell $name is not drawn ($path), run make cells first"
@@ -557,7 +600,8 @@ proc sro::leaf_size {name} {
         error "$path holds no drawn rectangle"
     }
     lassign $box a b c d
-    return [list [expr {($c - $a) * $scale}] [expr {($d - $b) * $scale}]]
+    set leaves($name) [list [expr {($c - $a) * $scale}] [expr {($d - $b) * $scale}]]
+    return $leaves($name)
 }
 
 # Design at one inductance
@@ -570,7 +614,7 @@ proc sro::criticals {data tank quad g0s} {
         set curve [dict get $data quad curves $corner $temp [dict get $quad type] g]
         set critical [current_for [dict get $data quad currents] $curve [dict get $quad fingers] $g0]
         if {$critical == Inf} {
-            error "the quad [dict get $quad type] with [dict get $quad fingers] fingers never reaches $g0 S at $corner, $temp C"
+            refuse "the quad [dict get $quad type] with [dict get $quad fingers] fingers never reaches $g0 S at $corner, $temp C"
         }
         dict set found $key [quad_state [dict get $data quad] $corner $temp [dict get $quad type] [dict get $quad fingers] $critical]
     }
@@ -583,7 +627,10 @@ proc sro::choose_bank {data tank others} {
     set target $sro::frequency
     set best {}
     foreach switch $bank_switches {
-        if {[catch {fit_bank $data $tank $others $switch} bank]} {
+        if {[catch {fit_bank $data $tank $others $switch} bank options]} {
+            if {[dict get $options -errorcode] ne {SRO DESIGN}} {
+                return -options $options $bank
+            }
             continue
         }
         set worst 0
@@ -600,7 +647,7 @@ proc sro::choose_bank {data tank others} {
         }
     }
     if {$best eq ""} {
-        error "no bank switch width from [join $bank_switches {, }] um covers every point with a unit side up to [lindex $sro::bank_sides end] um"
+        refuse "no bank switch width from [join $bank_switches {, }] um covers every point with a unit side up to [lindex $sro::bank_sides end] um"
     }
     return $best
 }
@@ -621,7 +668,7 @@ proc sro::size_trim {data criticals} {
     set codes [expr {(1 << $trim_bits) - 1}]
     set base [expr {int(floor($least * (1 - $trim_margin)))}]
     set lsb [expr {max(1, int(ceil(($most * (1 + $trim_margin) - $base) / $codes)))}]
-    set fine [expr {max(1, int(floor($trim_step * $least)))}]
+    set fine [expr {max(1, int(round($trim_step * $least)))}]
     set bits [expr {int(ceil(log(($most * (1 + $trim_margin) - $base) / $fine + 1) / log(2)))}]
     return [dict create base $base lsb $lsb bits $trim_bits least $least most $most \
         step [expr {$lsb / $least}] bits_for_step $bits]
@@ -648,34 +695,44 @@ proc sro::quench {settle gm_sa gm_sr regen_time} {
     variable on_time
     set regen [expr {$on_time - $regen_time}]
     if {$settle >= $regen} {
-        error "the common mode settles after $settle s, past REGEN at $regen s"
+        refuse "the common mode settles after $settle s, past REGEN at $regen s"
     }
     return [list 0 0 $settle 0 $settle $gm_sa $regen $gm_sa $regen $gm_sr $on_time $gm_sr]
 }
 
-# Size the SR leg in mirror units for the envelope target at every point
+# Size the SR leg in mirror units: the largest that keeps the ON envelope below its limit at every point
+#
+# The envelope at REGEN is taken from the SA window alone and grows at the SR
+# step's rate after it. The leg never drops below what takes Gm 10 % above G0
+# at every point, so that each point regenerates; where that floor passes the
+# envelope limit, the prediction table shows it.
 proc sro::size_regen {data tank quad g0s sa regen_time} {
     variable on_time
-    variable envelope_target
+    variable envelope_limit
     set c [dict get $tank c]
     set gp [dict get $tank gp]
-    set units 0
+    set ceiling Inf
+    set floor 0
     dict for {key point} $sa {
         lassign $key corner temp
         set g0 [dict get $g0s $key]
         set window [expr {$on_time - $regen_time - [dict get $point settle]}]
         set rate [expr {($g0 - [dict get $point gm]) / (2 * $c)}]
         set start [expr {[lindex $sro::inputs 0] * $gp * [dict get [theory::window $rate $window] signal] / (2 * $c)}]
-        set growth [expr {log($envelope_target / $start) / $regen_time}]
-        set needed [expr {$g0 + 2 * $c * $growth}]
-        set total [current_for [dict get $data quad currents] [dict get $data quad curves $corner $temp [dict get $quad type] g] [dict get $quad fingers] $needed]
-        if {$total == Inf} {
-            error "the quad cannot reach the SR Gm of $needed S at $corner, $temp C"
-        }
+        set curve [dict get $data quad curves $corner $temp [dict get $quad type] g]
+        set currents [dict get $data quad currents]
         set unit [dict get [mirror_state $data $corner $temp] unit]
-        set units [expr {max($units, int(ceil(($total - [dict get $point current]) / $unit)))}]
+
+        set growth [expr {log($envelope_limit / $start) / $regen_time}]
+        set most [current_for $currents $curve [dict get $quad fingers] [expr {$g0 + 2 * $c * $growth}]]
+        set ceiling [expr {min($ceiling, ($most - [dict get $point current]) / $unit)}]
+        set least [current_for $currents $curve [dict get $quad fingers] [expr {1.1 * $g0}]]
+        if {$least == Inf} {
+            refuse "the quad cannot reach 1.1 G0 at $corner, $temp C"
+        }
+        set floor [expr {max($floor, ($least - [dict get $point current]) / $unit)}]
     }
-    return $units
+    return [expr {max(int(ceil($floor)), $ceiling == Inf ? int(ceil($floor)) : int(floor($ceiling)))}]
 }
 
 # Return the common-mode settling at QUENCH rise with gated holds, and the charge with stiff holds
@@ -690,7 +747,10 @@ proc sro::settling {data design corner temp current cm} {
     set density [expr {$current / [dict get $quad fingers]}]
     set densities [dict get $data quad settle_currents]
     set logs [lmap value $densities {expr {log($value)}}]
-    set log [expr {log(max([lindex $densities 0], min([lindex $densities end], $density)))}]
+    if {$density < [lindex $densities 0] || $density > [lindex $densities end]} {
+        refuse "the SA current of [format %.3g $density] A a finger at $corner, $temp C lies outside the settling runs"
+    }
+    set log [expr {log($density)}]
     set index [index $logs $log]
     set weight [expr {($log - [lindex $logs $index]) / ([lindex $logs $index+1] - [lindex $logs $index])}]
     set times [dict get $settle time]
@@ -731,9 +791,10 @@ proc sro::design {data inductance regen_time} {
         dict set g0s $point [expr {1.03 * $gp}]
     }
 
-    # pass twice: quad, switches and bank, then the loss they leave
+    # pass twice: quad, switches and bank, then the loss and area they leave
+    set room Inf
     for {set pass 0} {$pass < 2} {incr pass} {
-        set study [choose_quad $data $tank $g0s]
+        set study [choose_quad $data $tank $g0s $regen_time $room]
         set quad [dict get $study best]
         set criticals [criticals $data $tank $quad $g0s]
         set capacitances {}
@@ -760,6 +821,7 @@ proc sro::design {data inductance regen_time} {
             set unit [unit $data $corner $temp [dict get $bank side] [dict get $bank switch]]
             dict set g0s $point [expr {$gp + [lindex [bank_at $unit $code] 1] + [dict get $offs $point g]}]
         }
+        set room [room $data [dict create quad $quad bank $bank switches $switches trim [size_trim $data $criticals]]]
     }
     set criticals [criticals $data $tank $quad $g0s]
     set trim [size_trim $data $criticals]
@@ -772,7 +834,7 @@ proc sro::design {data inductance regen_time} {
         set critical [dict get $criticals $point current]
         set code [kept_code $trim $unit $critical]
         if {$code < 0} {
-            error "no TRIM code stays below critical at $corner, $temp C"
+            refuse "no TRIM code stays below critical at $corner, $temp C"
         }
         set current [trim_current $trim $unit $code]
         set state [quad_state [dict get $data quad] $corner $temp [dict get $quad type] [dict get $quad fingers] $current]
@@ -897,29 +959,48 @@ proc sro::bound {data tank type fingers corner temp current other} {
     return [theory::ratio [lindex $sro::inputs 0] $gp $sro::on_time $temp $noise]
 }
 
+# Return the drawn area of a quad, each pair two rows with a dummy at each row end
+proc sro::quad_area {type pfets} {
+    lassign [lsearch -inline -index 0 [quad::types] $type] name length ratio
+    set nfets [expr {round($pfets * $ratio * [dict get $sro::pfet_finger w] / $sro::nfet_finger_width)}]
+    lassign [leaf_size pfet_finger] pfet_w pfet_h
+    lassign [leaf_size nfet_finger] nfet_w nfet_h
+
+    # nfet fingers scale their drawn length from the leaf's 0.15 um
+    set long_w [expr {$nfet_w + $length - 0.15}]
+    return [expr {(2 * $pfets + 4) * $pfet_w * $pfet_h + (2 * $nfets + 4) * $long_w * $nfet_h}]
+}
+
+# Return the area left for the quad by the rest of a design, its SR leg taken as large as its SA leg
+proc sro::room {data design} {
+    variable routing
+    dict set design regen [expr {[dict get $design trim base] + 15 * [dict get $design trim lsb]}]
+    set parts [area $data $design]
+    return [expr {[dict get $sro::limits area] / $routing - ([dict get $parts total] / $routing - [dict get $parts quad])}]
+}
+
 # Area and device count of a design
 proc sro::area {data design} {
     variable routing
+    variable root
     set quad [dict get $design quad]
-    set type [lsearch -inline -index 0 [quad::types] [dict get $quad type]]
     set pfets [dict get $quad fingers]
-    set nfets [expr {round($pfets * [lindex $type 2] * [dict get $sro::pfet_finger w] / $sro::nfet_finger_width)}]
     lassign [leaf_size pfet_finger] pfet_w pfet_h
     lassign [leaf_size nfet_finger] nfet_w nfet_h
     lassign [leaf_size mirror_unit] mirror_w mirror_h
     lassign [leaf_size mim_unit] unit_w unit_h
+    set parts [dict create quad [quad_area [dict get $quad type] $pfets]]
 
-    # nfet fingers scale their drawn length from the leaf's 0.15 um
-    set nfet_w [expr {$nfet_w + [lindex $type 1] - 0.15}]
-
-    # quads with a dummy at each row end, two rows a pair
-    set parts [dict create quad [expr {(2 * $pfets + 4) * $pfet_w * $pfet_h + (2 * $nfets + 4) * $nfet_w * $nfet_h}]]
-
-    # the unit's capacitors sit side by side with the devices between them
+    # the unit's capacitors sit side by side with the devices between them, and a wider switch adds nfet fingers
     set side [dict get $design bank side]
     set grown [expr {$side - 20}]
-    dict set parts bank [expr {15 * ($unit_w + 2 * $grown) * max($unit_h + $grown, $unit_h)}]
-    lassign [bank::fixed_side [dict get $design bank fixed] [dict get $data bank tt] 27] count square
+    set drawn [dict get [bank::read_unit [file join $root layout cells mim_unit.spice]] XM1 params w]
+    set extra [expr {max(0, [dict get $design bank switch] - $drawn) / $sro::nfet_finger_width}]
+    dict set parts bank [expr {15 * (($unit_w + 2 * $grown) * max($unit_h + $grown, $unit_h) + $extra * $nfet_w * $nfet_h)}]
+    if {[catch {bank::fixed_side [dict get $design bank fixed] [dict get $data bank tt] 27} squares]} {
+        refuse "the fixed array cannot be drawn: $squares"
+    }
+    lassign $squares count square
     dict set parts fixed [expr {$count * ($square + $unit_h - 20) ** 2 / [mim_layers]}]
 
     set trim [dict get $design trim]
@@ -961,7 +1042,7 @@ proc sro::mim_layers {} {
 
 # Count the devices after parallel fingers and units are merged
 #
-# The quad is four devices and eight dummy groups. The mirror is six legs of
+# The quad is four devices and eight dummy groups. The mirror is seven legs of
 # mirror and switch (reference, base, four TRIM bits, SR). Each bank bit shares
 # its capacitors, switch, two holds and eight pull-ups, and the fixed array is one.
 proc sro::devices {data design} {
@@ -988,6 +1069,11 @@ proc sro::gather {out limits tables jobs} {
     }
     read_limits $limits
     set corners [kit::corners $limits]
+
+    # the MIM scale, the bias sizing and the fixed array refer to tt, 27 C
+    if {![dict exists $corners tt] || 27 ni $quad::temps} {
+        error "$limits holds no tt corner at 27 C, which the engine takes as its reference"
+    }
     set data [dict create corners $corners quad [quad::characterise [file join $out quad] $corners $jobs]]
     set sizes [bias::size [file join $out bias size] -limits $limits]
     dict for {name corner} $corners {
@@ -996,6 +1082,13 @@ proc sro::gather {out limits tables jobs} {
         dict set data mirror $name [bias::mirror [file join $out mirror $name] $corner -temps $quad::temps]
         dict set data bias $name [bias::reference [file join $out bias $name] $corner -sizes $sizes -limits $limits \
             -temps $quad::temps]
+    }
+    dict for {name corner} $corners {
+        foreach temp $quad::temps {
+            if {![dict get $data bias $name $temp started]} {
+                error "the bias reference does not start at $name, $temp C"
+            }
+        }
     }
     dict set data bias_devices [dict get $data bias tt count]
     return $data
@@ -1032,7 +1125,10 @@ proc sro::misses {summary} {
     return $missed
 }
 
-# Pick the design that meets the most rows other than sensitivity, then the largest worst ratio
+# Pick the design that meets the most rows other than sensitivity, then the largest worst ratio at half a bank step
+#
+# The half-step ratio does not depend on where the three MIM corners happen to
+# fall between codes, which the silicon's MIM will not repeat.
 proc sro::choose_inductance {study} {
     set best {}
     foreach entry $study {
@@ -1044,7 +1140,7 @@ proc sro::choose_inductance {study} {
         if {$best eq ""
                 || [dict get $entry others] < [dict get $best others]
                 || ([dict get $entry others] == [dict get $best others]
-                    && [dict get $entry summary ratio] > [dict get $best summary ratio])} {
+                    && [dict get $entry summary worst] > [dict get $best summary worst])} {
             set best $entry
         }
     }
@@ -1064,7 +1160,10 @@ proc sro::trial {data inductance regen_time} {
             lappend predictions [predict_point $data $design $point]
         }
         set area [area $data $design]
-    } message]} {
+    } message options]} {
+        if {[dict get $options -errorcode] ne {SRO DESIGN}} {
+            return -options $options $message
+        }
         dict set entry failure $message
         return $entry
     }
@@ -1175,11 +1274,11 @@ proc sro::quad_table {data entry} {
         set alone {}
         foreach candidate [dict get $design study candidates] {
             set point [dict get $candidate points $key]
-            if {$point eq ""} {
+            if {$point eq "" || ![dict exists $point estimate]} {
                 continue
             }
             lappend alone [dict create type [dict get $candidate type] fingers [dict get $candidate fingers] \
-                feasible [expr {[dict get $point margin] >= $sro::headroom_margin}] \
+                feasible [expr {[dict get $point margin] >= $sro::headroom_margin}] fits [dict get $candidate fits] \
                 merit [dict get $point merit] margin [dict get $point margin] current [dict get $point estimate]]
         }
         set best [pick $alone]
@@ -1247,13 +1346,14 @@ proc sro::prediction_table {entry} {
             "[figure [dict get $prediction ratio_100u] 1 2] / [figure [dict get $prediction worst_100u] 1 2]" \
             [figure [dict get $prediction bound] 1 2] \
             "[figure [dict get $prediction ratio_30u] 1 2] / [figure [dict get $prediction worst_30u] 1 2]" \
+            [figure [dict get $prediction envelope] 1e3 1] \
             [figure [dict get $prediction average] 1e6 1] [figure [dict get $prediction release] 1e9 1] \
             [figure [dict get $prediction error_pct] 1 3]]
     }
     return [table "Predictions at each point" {"point" "critical current (uA)" "TRIM code" "below critical (%)" \
         "Kr" "step rise (ns)" "slope rise (ns)" "bank code" "offset (MHz)" "half step (MHz)" \
         "ratio at 100 uV, chosen / half step" "thermal bound" "ratio at 30 uV, chosen / half step" \
-        "average current (uA)" "release (ns)" "frequency error (%)"} $rows]
+        "ON envelope, linear (mV)" "average current (uA)" "release (ns)" "frequency error (%)"} $rows]
 }
 
 # Write the code table at one point: SA-state and free-running frequency of every code
@@ -1315,7 +1415,7 @@ proc sro::size_table {data entry} {
         [list "SA base leg" "[dict get $trim base] units" "enabled by QUENCH"] \
         [list "TRIM LSB" "[dict get $trim lsb] units" "bits of 1, 2, 4 and 8 LSB"] \
         [list "TRIM step" "[figure [dict get $trim step] 100 1] % of the least critical current" \
-            "[dict get $trim bits_for_step] bits would hold a $sro::trim_step step"] \
+            "[dict get $trim bits_for_step] bits would hold a [figure $sro::trim_step 100 0] % step"] \
         [list "SR leg" "[dict get $design regen] units" "enabled by REGEN for the last [figure [dict get $design regen_time] 1e9 0] ns"] \
         [list "bank unit" "MIM [dict get $bank side] x [dict get $bank side] um, switch [dict get $bank switch] um" \
             "2^k units a bit"] \
@@ -1345,18 +1445,26 @@ proc sro::area_table {data entry} {
 proc sro::halved {data entry} {
     set design [dict get $entry design]
     set fingers [expr {[dict get $design quad fingers] / 2}]
+    set limit [dict get $sro::limits ratio]
     set found {}
     foreach prediction [dict get $entry predictions] {
         set point [list [dict get $prediction corner] [dict get $prediction temp]]
-        if {[catch {predict_point $data $design $point $fingers} half]} {
-            set half [dict create ratio_100u 0 code none critical Inf note $half]
-        }
-        set limit [dict get $sro::limits ratio]
         set nominal [dict get $prediction ratio_100u]
-        set value [dict get $half ratio_100u]
-        set verdict [expr {$nominal < $limit ? "the row fails without the fault" : ($value < $limit ? "caught" : "not caught")}]
+        if {[catch {predict_point $data $design $point $fingers} half options]} {
+            if {[dict get $options -errorcode] ne {SRO DESIGN}} {
+                return -options $options $half
+            }
+            set verdict "not predicted: $half"
+            set half [dict create ratio_100u Inf code none critical Inf]
+        } elseif {$nominal < $limit} {
+            set verdict "the row fails without the fault"
+        } elseif {[dict get $half ratio_100u] < $limit} {
+            set verdict "caught"
+        } else {
+            set verdict "not caught"
+        }
         lappend found [dict create point $point critical [dict get $half critical] code [dict get $half code] \
-            ratio $value nominal $nominal verdict $verdict]
+            ratio [dict get $half ratio_100u] nominal $nominal verdict $verdict]
     }
     return $found
 }
@@ -1410,7 +1518,7 @@ proc sro::report {data study chosen halved} {
     lappend lines "The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predicts each row at the 15 points. The tables below come from that run. The ratio is the model's, with the noise factor from ngspice .noise of the quad at the SA current and the offset taken over the whole sensitivity curve of the two-step quench. The thermal bound is the ratio that the sized quad would reach if the whole SA budget went into Gm over the whole on-time with the input on the tank." ""
     lappend lines [study_table $study]
     set met [expr {[llength $misses] == 0 ? "It meets every row at every point." : "It misses the [join $misses {, }] [expr {[llength $misses] > 1 ? "rows" : "row"}], which stays on the pending list with these figures."}]
-    lappend lines "The engine chose $l nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio. $met The worst ratio is [figure [dict get $summary ratio] 1 2] at [dict get $summary ratio_at] with the chosen code's offset and [figure [dict get $summary worst] 1 2] at [dict get $summary worst_at] at half a bank step. The largest average current is [figure [dict get $summary current] 1e6 1] uA at [dict get $summary current_at], and the area is [figure [dict get $summary area] 1 0] um2." ""
+    lappend lines "The engine chose $l nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio at half a bank step. $met The worst ratio is [figure [dict get $summary ratio] 1 2] at [dict get $summary ratio_at] with the chosen code's offset and [figure [dict get $summary worst] 1 2] at [dict get $summary worst_at] at half a bank step. The largest average current is [figure [dict get $summary current] 1e6 1] uA at [dict get $summary current_at], and the area is [figure [dict get $summary area] 1 0] um2." ""
     lappend lines [size_table $data $chosen]
     set trim [dict get $chosen design trim]
     set devices [devices $data [dict get $chosen design]]
@@ -1419,6 +1527,14 @@ proc sro::report {data study chosen halved} {
     lappend lines "The quad is picked by the rule \"[dict get $quad rule]\" from [llength [dict get $chosen design study candidates]] candidates (nfet length, nfet over pfet width, pfet fingers). Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give." ""
     lappend lines [quad_table $data $chosen]
     lappend lines [prediction_table $chosen]
+    set over {}
+    foreach prediction [dict get $chosen predictions] {
+        if {[dict get $prediction envelope] > $sro::envelope_limit} {
+            lappend over "[dict get $prediction corner], [dict get $prediction temp] C"
+        }
+    }
+    set envelopes [lmap prediction [dict get $chosen predictions] {dict get $prediction envelope}]
+    lappend lines "The SR leg is the largest that keeps the ON envelope of a 100 uV input below [figure $sro::envelope_limit 1e3 0] mV at every point, where the quad's large-signal Gm has fallen by about 10 %, but never less than takes Gm 10 % above G0. Taken as linear, the envelope at the end of the on-time runs from [figure [tcl::mathfunc::min {*}$envelopes] 1e3 1] mV to [figure [tcl::mathfunc::max {*}$envelopes] 1e3 1] mV, because the SR leg is fixed while Gm/I moves with the corner. [expr {[llength $over] ? "At [llength $over] of the 15 points ([join $over {; }]) it passes [figure $sro::envelope_limit 1e3 0] mV, so the ratio there is a figure of the linear model." : "It stays below the limit at every point."}]" ""
     lappend lines "The rise times run from 1 to 100 mV, under the SR step and under a slope from the SA to the SR Gm over the SR time starting from a least envelope of 0.1 mV. The bank code is the one whose SA-state resonance is closest to 403.5 MHz, and the frequency error is the free-running one at the SR current." ""
     lappend lines [code_table $chosen tt 27]
     lappend lines [budget_table $chosen]

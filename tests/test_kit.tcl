@@ -56,8 +56,18 @@ case "kit models at ff carry res and cap low" {
     lappend expected ".include [file join $folder corners ff.spice]" ".include [file join $folder corners ff specialized_cells.spice]"
     lappend expected ".include [file join $folder rescap res_low__cap_low.spice]" ".include [file join $folder rescap res_low__cap_low__lin.spice]"
     set got [kit::models [dict get [kit::corners signoff/sro.limits.toml] ff]]
-    if {$got ne $expected} {
+    set lines [lsearch -all -inline -not -glob $got "\\**"]
+    if {$lines ne $expected} {
         error "got\n[join $got \n]"
+    }
+
+    # one stamp of size and time for every included file
+    foreach line [lsearch -all -inline -glob $expected ".include *"] {
+        set path [lindex $line 1]
+        set stamp "* $path [file size $path] [file mtime $path]"
+        if {$stamp ni $got} {
+            error "no stamp '$stamp' among\n[join $got \n]"
+        }
     }
 }
 case "kit models at tt keep the typical passives" {

@@ -68,8 +68,8 @@ case "sizing largest of nothing fails" {
 }
 
 # Return a candidate for the pick tests
-proc sizing_candidate {name feasible merit current margin} {
-    return [dict create type $name fingers 8 feasible $feasible merit $merit current $current margin $margin]
+proc sizing_candidate {name feasible merit current margin {fits 1}} {
+    return [dict create type $name fingers 8 feasible $feasible merit $merit current $current margin $margin fits $fits]
 }
 
 case "sizing quad pick, both orders" {
@@ -82,8 +82,10 @@ case "sizing quad pick, both orders" {
     set far [sizing_candidate far 0 9.0 [expr {0.5 * $limit}] -0.131]
     set lowest [sizing_candidate lowest 0 1.0 [expr {1.001 * $limit}] 0.1]
     set higher [sizing_candidate higher 1 2.0 [expr {1.2 * $limit}] 0.1]
+    set large [sizing_candidate large 1 4.0 [expr {0.9 * $limit}] 0.1 0]
     foreach {candidates expected} [list \
         [list $good $better $over $close] better [list $close $over $better $good] better \
+        [list $good $large] good [list $large $good] good \
         [list $close $near $far $over] near [list $over $far $near $close] near \
         [list $close $far] close [list $far $close] close \
         [list $higher $lowest] lowest [list $lowest $higher] lowest] {
@@ -147,14 +149,14 @@ case "sizing limits: just past each limit misses that row alone" {
 }
 
 # Return a study entry for the inductance pick
-proc sizing_entry {inductance ratio misses} {
-    return [dict create l $inductance summary [dict create ratio $ratio] misses $misses]
+proc sizing_entry {inductance ratio worst misses} {
+    return [dict create l $inductance summary [dict create ratio $ratio worst $worst] misses $misses]
 }
 
 case "sizing inductance pick, both orders" {
-    set meets [sizing_entry 6.8e-9 4.0 {sensitivity}]
-    set better [sizing_entry 5.6e-9 4.5 {sensitivity}]
-    set over [sizing_entry 3.3e-9 6.0 {current sensitivity}]
+    set meets [sizing_entry 6.8e-9 4.6 4.0 {sensitivity}]
+    set better [sizing_entry 5.6e-9 4.5 4.2 {sensitivity}]
+    set over [sizing_entry 3.3e-9 6.0 5.5 {current sensitivity}]
     set none [dict create l 2.7e-9 failure "no bank"]
     foreach {entries expected} [list [list $meets $better $over $none] 5.6e-9 [list $none $over $better $meets] 5.6e-9 \
             [list $over $none] 3.3e-9 [list $none $over] 3.3e-9] {
@@ -256,6 +258,27 @@ case "sizing release picks the slowest point, both orders" {
     }
 }
 
+case "sizing switch conductance and off-state load by hand" {
+    # short of 20 um and two side switches of 5 um at 6000 ohm um: 20/6000 + 5/(2 6000)
+    sizing_near "switch conductance" [sro::switch_conductance 6000 20] [expr {20.0 / 6000 + 5.0 / 12000}] hand 1e-9 mS 1e3
+    set data [dict create bank {tt {pswitch {27 {coff_w 0.2e-15 short {coff_w 0.1e-15}}}}}]
+    set off [sro::switch_off $data {short 20 side 5} tt 27 0.7]
+    sizing_near "off-state capacitance" [dict get $off c] [expr {0.1e-15 * 20 + 0.2e-15 * 5 / 2}] hand 1e-9 fF 1e15
+    lassign [sro::pfet_off tt 27 0.5] id_w gds_w
+    sizing_near "off-state loss" [dict get $off g] [expr {$gds_w * (20 + 5 / 2.0)}] hand 1e-9 uS 1e6
+}
+
+case "sizing nearest simulated side, both orders" {
+    foreach sides {{8 12 16} {16 12 8}} {
+        set data [dict create bank [dict create tt [dict create mim [dict create 27 [dict create {*}[concat {*}[lmap side $sides {list $side 1e-13}]]]]]]]
+        foreach {side nearest} {9 8 11 12 14.5 16 13.9 12} {
+            if {[sro::nearest_side $data $side] != $nearest} {
+                error "nearest of $sides to $side is [sro::nearest_side $data $side], expected $nearest"
+            }
+        }
+    }
+}
+
 # Refusals before any run, each leaving no output
 
 # Fail unless the engine refuses arguments with the words given, writing nothing
@@ -300,7 +323,31 @@ case "sizing refuses a garbled table" {
     set channel [open [file join $sizing_scratch tables nfet_01v8_lvt.tcl] w]
     puts $channel "this is not a table \{"
     close $channel
-    sizing_refuses [list -tables [file join $sizing_scratch tables]] "nfet_01v8_lvt"
+    sizing_refuses [list -tables [file join $sizing_scratch tables]] "nfet_01v8_lvt.tcl line 1: not a list of words"
+}
+
+case "sizing refuses a limits file without tt" {
+    set channel [open signoff/sro.limits.toml]
+    set text [string map {{name = "tt"} {name = "typical"}} [read $channel]]
+    close $channel
+    set limits [file join $sizing_scratch no_tt.limits.toml]
+    set channel [open $limits w]
+    puts $channel $text
+    close $channel
+    sizing_refuses [list -limits $limits] "holds no tt corner at 27 C"
+    sro::read_limits signoff/sro.limits.toml
+}
+
+case "sizing refuses a limits file without the area row" {
+    set channel [open signoff/sro.limits.toml]
+    set text [string map {{name = "area"} {name = "footprint"}} [read $channel]]
+    close $channel
+    set limits [file join $sizing_scratch no_area.limits.toml]
+    set channel [open $limits w]
+    puts $channel $text
+    close $channel
+    sizing_refuses [list -limits $limits] "has no area row"
+    sro::read_limits signoff/sro.limits.toml
 }
 
 case "sizing refuses an unknown corner" {
@@ -397,13 +444,16 @@ case sizing_critical_tt27 {
 }
 
 # Write the tank of the chosen code as built: L and Rs, fixed MIM, bank units, switches off, quad at the SA current
-proc sizing_tank_deck {path title analysis} {
+proc sizing_tank_deck {path title analysis {gate vdd} {current {}} {source "dc 0 ac 1"}} {
     global sizing_data sizing_design sizing_prediction sizing_tank sizing_corner
+    if {$current eq ""} {
+        set current [dict get $sizing_prediction sa_current]
+    }
     set bank [dict get $sizing_design bank]
     set switches [dict get $sizing_design switches]
     lassign [bank::fixed_side [dict get $bank fixed] [dict get $sizing_data bank tt] 27] count side
     set lines [list "* $title" {*}[kit::models $sizing_corner] ".temp 27" "Vdd vdd 0 1.2"]
-    lappend lines {*}[sizing_quad $sizing_design "" [dict get $sizing_prediction sa_current]]
+    lappend lines {*}[sizing_quad $sizing_design "" $current]
     lappend lines {*}[sizing_inductor $sizing_tank ""]
     lappend lines "XF p n sky130_fd_pr__cap_mim_m3_1 w=$side l=$side m=$count"
     lappend lines {*}[bank::unit_lines [bank::read_unit layout/cells/mim_unit.spice] unit [dict get $bank side] [dict get $bank switch]]
@@ -412,10 +462,10 @@ proc sizing_tank_deck {path title analysis} {
         set level [expr {($code >> $bit) & 1 ? 1.2 : 0}]
         lappend lines "Ven$bit en$bit 0 $level" "XB$bit p n en$bit en$bit vdd 0 unit m=[expr {1 << $bit}]"
     }
-    lappend lines "XS1 p vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=[dict get $switches side] l=0.35"
-    lappend lines "XS2 n vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=[dict get $switches side] l=0.35"
-    lappend lines "XS3 p vdd n vdd sky130_fd_pr__pfet_01v8_lvt w=[dict get $switches short] l=0.35"
-    lappend lines "Iin n p dc 0 ac 1" ".control" {*}$analysis "quit" ".endc" ".end"
+    lappend lines "XS1 p $gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=[dict get $switches side] l=0.35"
+    lappend lines "XS2 n $gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=[dict get $switches side] l=0.35"
+    lappend lines "XS3 p $gate n vdd sky130_fd_pr__pfet_01v8_lvt w=[dict get $switches short] l=0.35"
+    lappend lines "Iin n p $source" ".control" {*}$analysis "quit" ".endc" ".end"
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -449,6 +499,63 @@ case sizing_noise_tt27 {
     }
     set thermal [expr {4 * $theory::boltzmann * (27 + $theory::kelvin) * [dict get $sizing_tank gp]}]
     sizing_near "noise factor" [dict get $sizing_prediction noise] [expr {$density / $thermal}] ngspice 0.05
+}
+
+case "sizing quench-off short is the narrowest whole finger that releases in time" {
+    set switches [dict get $sizing_design switches]
+    set capacitances {}
+    foreach point [sro::points [dict get $sizing_data corners]] {
+        dict set capacitances $point [dict get $sizing_tank c]
+    }
+    set time [lindex [sro::release_time_all $sizing_data $sizing_tank $capacitances [dict get $switches short]] 0]
+    set less [lindex [sro::release_time_all $sizing_data $sizing_tank $capacitances [expr {[dict get $switches short] - 4}]] 0]
+    if {$time > $sro::release_target || $less <= $sro::release_target} {
+        error "a short of [dict get $switches short] um releases in $time s and one finger less in $less s, against $sro::release_target s"
+    }
+}
+
+case "sizing bank switch pick does not depend on the order of the widths" {
+    set others [dict get $sizing_design others]
+    set saved $sro::bank_switches
+    set picks {}
+    foreach order [list $saved [lreverse $saved]] {
+        set sro::bank_switches $order
+        lappend picks [dict get [sro::choose_bank $sizing_data $sizing_tank $others] switch]
+    }
+    set sro::bank_switches $saved
+    if {[lindex $picks 0] != [lindex $picks 1]} {
+        error "the bank switch is [lindex $picks 0] um in one order and [lindex $picks 1] um in the other"
+    }
+}
+
+case "sizing thermal bound by hand at tt, 27 C" {
+    set quad [dict get $sizing_design quad]
+    set budget 300e-6
+    set other [expr {[dict get $sizing_design g0s $sizing_point] - [dict get $sizing_tank gp]}]
+    set state [sro::quad_state [dict get $sizing_data quad] tt 27 [dict get $quad type] [dict get $quad fingers] $budget]
+    set gp [expr {[dict get $state gm] - $other}]
+    set thermal [expr {4 * 1.380649e-23 * 300.15}]
+    set noise [expr {([dict get $state noise] + $thermal * [dict get $state gm]) / ($thermal * $gp)}]
+    set hand [expr {sqrt(100e-6 ** 2 * $gp * 300e-9 / ($thermal * $noise) / 2)}]
+    sizing_near "thermal bound at 300 uA" [sro::bound $sizing_data $sizing_tank [dict get $quad type] [dict get $quad fingers] tt 27 $budget $other] $hand hand 1e-6
+}
+
+# Release: the tank kicked to about 0.3 V with the quench-off switches on and the tail off
+#
+# The envelope's decay rate between 100 and 1 mV is set against the engine's
+# slowest root, which its release time divides into ln(1.2 V / 1 mV).
+case sizing_release_tt27 {
+    set folder [file join $sizing_scratch release]
+    sizing_tank_deck [file join $folder release.sp] "release with the quench-off switches on" [list \
+        "tran 10p 300n 0 10p" "let d = abs(v(p) - v(n))" \
+        "meas tran high when d=0.1 cross=LAST" "meas tran low when d=1m cross=LAST" \
+        "echo \"release \$&high \$&low\""] 0 0 "pulse(0 6m 1n 0.1n 0.1n 1n 1)"
+    set log [kit::ngspice $folder release.sp]
+    if {![regexp -line {^release (\S+) (\S+)$} $log -> high low] || $low <= $high} {
+        error "no decay from 100 mV to 1 mV in the log"
+    }
+    set engine [expr {log($sro::release_from / $sro::release_to) / [dict get $sizing_prediction release]}]
+    sizing_near "release decay rate" $engine [expr {log(100) / ($low - $high)}] ngspice 0.15 1/us 1e-6
 }
 
 case sizing_code_by_hand {
