@@ -142,7 +142,7 @@ Probe of the quad on the tank
      - F - 1 = 1/(4 Vt Gm/I) held to about 10 % (F about 2.3 at 125 C), so the ratio at 125 C is at most about 9 within 150 uA at zero offset (3.3 nH) and about 6.7 at the worst offset.
      - the sensitivity row at 125 C is likely out of reach
      - The engine prints the thermal bound beside each prediction, and the measurement definitions are not changed. A row out of reach after three recorded attempts stays printed as unmet with its best figure.
-     - The engine's F from .noise of the quad is 1.97 to 2.90 at 5.6 nH, and agrees with a .noise of the tank as built within 1.3 % at tt, 27 C. The thermal bound of the sized quad within the current row is 6.8 to 9.2 at 125 C and below 10 at every 125 C point, and up to 15.4 at -40 C. The prediction is 0.51 to 0.84 of the bound. regen.ratio_100u at 125 C (step 6) is not run yet.
+     - The engine's F from .noise of the quad is 1.97 to 2.89 at 5.6 nH, and agrees with a .noise of the tank as built within 1.3 % at tt, 27 C. The thermal bound of the sized quad within the current row is 6.8 to 9.2 at 125 C and below 10 at every 125 C point, and up to 15.4 at -40 C. The prediction is 0.51 to 0.84 of the bound. regen.ratio_100u at 125 C (step 6) is not run yet.
    * - P3
      - At ss, -40 C the tail node sat at 0.01 to 0.09 V at the critical current, which leaves no room for a saturated tail.
      - blocks function at ss, -40 C

@@ -514,8 +514,8 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
      - 3.07 (fs 125)
      - 2.83 (fs 125)
      - 0.85
-     - 91.1 (fs 125)
-     - 38254
+     - 91.3 (fs 125)
+     - 38262
      - 95.5
      - sensitivity
 
@@ -543,7 +543,7 @@ The engine chose 5.6 nH, the inductance that meets the most rows other than the 
      - 8 units
      - bits of 1, 2, 4 and 8 LSB
    * - TRIM step
-     - 12.3 % of the least critical current
+     - 12.2 % of the least critical current
      - 6 bits would hold a 5 % step
    * - SR leg
      - 104 units
@@ -564,7 +564,7 @@ The engine chose 5.6 nH, the inductance that meets the most rows other than the 
      - 8 um each
      - pfet, L 0.35 um
 
-The 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 12.3 % of the least critical current. A step of 5 % would need 6 bits, which changes the port list. The block counts 129 devices after merging, against a budget of about 120.
+The 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 12.2 % of the least critical current. A step of 5 % would need 6 bits, which changes the port list. The block counts 129 devices after merging, against a budget of about 120.
 
 The quad is picked by the rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within 30 mV of the closest tail, within the current and area rows" from 144 candidates (nfet length, nfet over pfet width, pfet fingers). Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give.
 
@@ -651,34 +651,34 @@ The quad is picked by the rule "no quad keeps the tail in saturation at every po
    * - ff, -40 C
      - 10.95
      - 11.53
-     - 2.15
+     - 2.14
      - 0.335
      - 0.253
      - 0.321
      - 11.2
-     - 2.13
+     - 2.12
      - 192 (0.3 um, x1)
-     - 1.08
+     - 1.07
    * - ff, 27 C
-     - 8.97
+     - 8.96
      - 9.47
      - 2.13
-     - 0.465
-     - 0.387
+     - 0.464
+     - 0.386
      - 0.324
      - 14.3
      - 2.33
      - 192 (0.3 um, x1)
      - 1.07
    * - ff, 125 C
-     - 5.97
-     - 7.27
+     - 5.96
+     - 7.26
      - 2.21
      - 0.598
      - 0.533
      - 0.301
      - 19.6
-     - 2.90
+     - 2.89
      - 48 (0.3 um, x8)
      - 1.06
    * - sf, -40 C
@@ -871,53 +871,53 @@ The quad is picked by the rule "no quad keeps the tail in saturation at every po
      - 86.8
      - 0.402
    * - ff, -40 C
-     - 178.7
+     - 178.8
      - 0
-     - 5.0
+     - 5.1
      - 10.6
      - 101.8
-     - 72.6
+     - 72.5
      - 14
      - 1.08
      - 1.45
-     - 7.85 / 7.21
+     - 7.85 / 7.22
      - 14.03
-     - 2.35 / 2.16
-     - 56.1
+     - 2.36 / 2.17
+     - 56.0
      - 88.3
      - 63.8
-     - 0.003
+     - 0.002
    * - ff, 27 C
-     - 224.4
+     - 224.6
      - 3
-     - 4.0
-     - 10.3
-     - 133.7
-     - 83.0
+     - 4.1
+     - 10.4
+     - 133.9
+     - 83.1
      - 14
      - 1.17
      - 1.45
-     - 6.57 / 6.10
+     - 6.58 / 6.11
      - 10.85
      - 1.97 / 1.83
-     - 20.2
+     - 20.0
      - 99.2
      - 68.5
-     - 0.060
+     - 0.061
    * - ff, 125 C
-     - 354.4
+     - 354.8
      - 10
-     - 0.9
-     - 9.58
-     - 175.9
+     - 1.0
+     - 9.63
+     - 176.3
      - 96.5
      - 14
      - 0.65
      - 1.45
-     - 5.68 / 4.77
-     - 6.80
-     - 1.70 / 1.43
-     - 9.9
+     - 5.69 / 4.77
+     - 6.81
+     - 1.71 / 1.43
+     - 9.8
      - 139.8
      - 73.2
      - 0.011
@@ -1024,7 +1024,7 @@ The quad is picked by the rule "no quad keeps the tail in saturation at every po
      - 77.0
      - 0.270
 
-The SR leg is the largest that keeps the ON envelope of a 100 uV input below 50 mV at every point, where the quad's large-signal Gm has fallen by about 10 %, but never less than takes Gm 10 % above G0. Taken as linear, the envelope at the end of the on-time runs from 4.8 mV to 56.1 mV, because the SR leg is fixed while Gm/I moves with the corner. At 1 of the 15 points (ff, -40 C) it passes 50 mV, so the ratio there is a figure of the linear model.
+The SR leg is the largest that keeps the ON envelope of a 100 uV input below 50 mV at every point, where the quad's large-signal Gm has fallen by about 10 %, but never less than takes Gm 10 % above G0. Taken as linear, the envelope at the end of the on-time runs from 4.8 mV to 56.0 mV, because the SR leg is fixed while Gm/I moves with the corner. At 1 of the 15 points (ff, -40 C) it passes 50 mV, so the ratio there is a figure of the linear model.
 
 The rise times run from 1 to 100 mV, under the SR step and under a slope from the SA to the SR Gm over the SR time starting from a least envelope of 0.1 mV. The bank code is the one whose SA-state resonance is closest to 403.5 MHz, and the frequency error is the free-running one at the SR current.
 
@@ -1378,19 +1378,19 @@ The charge at QUENCH rise comes back from VDD when the quench-off switches pull 
      - 195.6
      - 1
      - 7.85
-     - 1.33
+     - 1.34
      - the row fails without the fault
    * - ff, 27 C
-     - 245.3
+     - 245.4
      - 4
-     - 6.57
+     - 6.58
      - 1.13
      - the row fails without the fault
    * - ff, 125 C
-     - 364.2
+     - 364.5
      - 10
-     - 5.68
-     - 0.85
+     - 5.69
+     - 0.86
      - the row fails without the fault
    * - sf, -40 C
      - 190.5

@@ -23,79 +23,16 @@ namespace eval bank {
 }
 source [file join $bank::here kit.tcl]
 
-# Return one input as a finite number within its range
-proc bank::number {name value low high} {
-    if {![string is double -strict $value] || [catch {expr {double($value)}} number]
-            || $number != $number || abs($number) == Inf} {
-        error "$name '$value' is not a finite number"
-    }
-    if {$number < $low || $number > $high} {
-        error "$name $value lies outside $low to $high"
-    }
-    return $number
-}
-
-# Write a number the same way every time it names a key
-proc bank::key {number} {
-    if {$number == round($number)} {
-        return [expr {round($number)}]
-    }
-    return [format %.6g $number]
-}
-
-# Return a list input as distinct key numbers
-proc bank::numbers {name values low high} {
-    if {![string is list $values] || [llength $values] == 0} {
-        error "$name is empty, it needs at least one value"
-    }
-    set found {}
-    foreach value $values {
-        set key [key [number $name $value $low $high]]
-        if {$key in $found} {
-            error "$name holds $value twice"
-        }
-        lappend found $key
-    }
-    return $found
-}
-
-# Refuse a corner that kit::corners could not have made
-proc bank::check_corner {corner} {
-    if {![string is list $corner] || [llength $corner] % 2 != 0} {
-        error "the corner '$corner' is not a dictionary"
-    }
-    foreach key {name process vdd temp res cap} {
-        if {![dict exists $corner $key]} {
-            error "the corner has no $key"
-        }
-    }
-    number "corner vdd" [dict get $corner vdd] 0.5 1.95
-    foreach key {res cap} {
-        if {[dict get $corner $key] ni {typ low high}} {
-            error "corner [dict get $corner name] has $key '[dict get $corner $key]'"
-        }
-    }
-}
-
 # Check the options against their defaults and ranges
 proc bank::options {arguments vdd} {
     variable defaults
     variable limits
-    if {[llength $arguments] % 2 != 0} {
-        error "options come as -name value pairs"
-    }
-    set options $defaults
-    foreach {name value} $arguments {
-        if {![dict exists $defaults $name]} {
-            error "unknown option '$name' ([join [dict keys $defaults] {, }])"
-        }
-        dict set options $name $value
-    }
+    set options [kit::options $defaults $arguments]
     foreach name {-temps -sides -switches} {
-        dict set options $name [numbers $name [dict get $options $name] {*}[dict get $limits $name]]
+        dict set options $name [kit::numbers $name [dict get $options $name] {*}[dict get $limits $name]]
     }
-    dict set options -frequency [number -frequency [dict get $options -frequency] {*}[dict get $limits -frequency]]
-    dict set options -vcm [number -vcm [dict get $options -vcm] 0 $vdd]
+    dict set options -frequency [kit::number -frequency [dict get $options -frequency] {*}[dict get $limits -frequency]]
+    dict set options -vcm [kit::number -vcm [dict get $options -vcm] 0 $vdd]
     return $options
 }
 
@@ -521,7 +458,7 @@ proc bank::characterise {folder corner args} {
     if {$folder eq ""} {
         error "the run folder is an empty name"
     }
-    check_corner $corner
+    kit::check_corner $corner
     set options [options $args [dict get $corner vdd]]
     set devices [read_unit [dict get $options -unit]]
     set deck [deck $corner $options $devices]
@@ -608,7 +545,7 @@ proc bank::mim_fit {corner_data temp} {
 
 # Return {count side} of equal squares that together give c_target
 proc bank::fixed_side {c_target corner_data temp} {
-    set target [number c_target $c_target 1e-15 1e-9]
+    set target [kit::number c_target $c_target 1e-15 1e-9]
     set fit [mim_fit $corner_data $temp]
     set density [dict get $fit density]
     set dw [dict get $fit dw]

@@ -37,74 +37,6 @@ source [file join $bias::here gmid.tcl]
 
 # Input checks
 
-# Return one input as a finite number within its range
-proc bias::number {name value low high} {
-    if {![string is double -strict $value] || [catch {expr {double($value)}} number]
-            || $number != $number || abs($number) == Inf} {
-        error "$name '$value' is not a finite number"
-    }
-    if {$number < $low || $number > $high} {
-        error "$name $value lies outside $low to $high"
-    }
-    return $number
-}
-
-# Write a number the same way every time it names a key
-proc bias::key {number} {
-    if {$number == round($number)} {
-        return [expr {round($number)}]
-    }
-    return [format %.6g $number]
-}
-
-# Return a list input as distinct key numbers
-proc bias::numbers {name values low high} {
-    if {![string is list $values] || [llength $values] == 0} {
-        error "$name is empty, it needs at least one value"
-    }
-    set found {}
-    foreach value $values {
-        set key [key [number $name $value $low $high]]
-        if {$key in $found} {
-            error "$name holds $value twice"
-        }
-        lappend found $key
-    }
-    return $found
-}
-
-# Read -name value pairs over their defaults
-proc bias::options {defaults arguments} {
-    if {[llength $arguments] % 2 != 0} {
-        error "options come as -name value pairs, got '$arguments'"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            error "unknown option '$key' ([join [dict keys $defaults] {, }])"
-        }
-        dict set defaults $key $value
-    }
-    return $defaults
-}
-
-# Refuse anything that kit::corners did not make
-proc bias::check_corner {corner} {
-    if {![string is list $corner] || [llength $corner] < 2 || [llength $corner] % 2 != 0} {
-        error "corner '$corner' is not a corner of kit::corners"
-    }
-    foreach key {name process vdd temp res cap} {
-        if {![dict exists $corner $key]} {
-            error "corner '$corner' has no $key, take it from kit::corners"
-        }
-    }
-    set name [dict get $corner name]
-    if {![regexp {^\w+$} $name]} {
-        error "corner name '$name' is not a plain word"
-    }
-    number "vdd of corner $name" [dict get $corner vdd] 1.0 2.0
-    return $name
-}
-
 # Read the mirror unit's subcircuit, which the decks carry inline
 proc bias::read_unit {path} {
     if {![file isfile $path]} {
@@ -382,10 +314,10 @@ proc bias::mirror {folder corner args} {
     variable temps
     variable currents
     variable unit
-    set options [options [dict create -temps $temps -currents $currents -unit $unit] $args]
-    set name [check_corner $corner]
-    set grid [numbers "unit current" [dict get $options -currents] 1e-8 1e-4]
-    set points [numbers "temperature" [dict get $options -temps] -55 150]
+    set options [kit::options [dict create -temps $temps -currents $currents -unit $unit] $args]
+    set name [kit::check_corner $corner]
+    set grid [kit::numbers "unit current" [dict get $options -currents] 1e-8 1e-4]
+    set points [kit::numbers "temperature" [dict get $options -temps] -55 150]
     set text [read_unit [dict get $options -unit]]
     set deck [mirror_deck $corner $grid $text $points]
     lassign [run $folder mirror_$name $deck [list bias::mirror_read $name $grid $points] \
@@ -415,10 +347,10 @@ proc bias::check_sizes {sizes} {
         }
     }
     foreach key {core_w mirror_w res_w start_w inject_w switch_w off_w footer_w} {
-        number "the bias size $key" [dict get $sizes $key] 0.42 10.0
+        kit::number "the bias size $key" [dict get $sizes $key] 0.42 10.0
     }
     foreach key {core_l res_l inject_l off_l footer_l} {
-        number "the bias size $key" [dict get $sizes $key] 0.15 4.0
+        kit::number "the bias size $key" [dict get $sizes $key] 0.15 4.0
     }
 }
 
@@ -585,8 +517,8 @@ proc bias::size {folder args} {
     variable core_gmid
     variable mirror_gmid
     variable pfet_length
-    set options [options [dict create -target $target -unit $unit -limits $limits] $args]
-    set wanted [number "target current" [dict get $options -target] 0.5e-6 5e-6]
+    set options [kit::options [dict create -target $target -unit $unit -limits $limits] $args]
+    set wanted [kit::number "target current" [dict get $options -target] 0.5e-6 5e-6]
     set text [read_unit [dict get $options -unit]]
     set corners [kit::corners [dict get $options -limits]]
     if {![dict exists $corners tt]} {
@@ -790,9 +722,9 @@ proc bias::reference {folder corner args} {
     variable unit
     variable target
     variable limits
-    set options [options [dict create -temps $temps -unit $unit -sizes "" -target $target -limits $limits -loads 0] $args]
-    set name [check_corner $corner]
-    set points [numbers "temperature" [dict get $options -temps] -55 150]
+    set options [kit::options [dict create -temps $temps -unit $unit -sizes "" -target $target -limits $limits -loads 0] $args]
+    set name [kit::check_corner $corner]
+    set points [kit::numbers "temperature" [dict get $options -temps] -55 150]
     set loads [dict get $options -loads]
     if {![string is integer -strict $loads] || $loads < 0 || $loads > 1000} {
         error "-loads '$loads' is not a whole number of output units from 0 to 1000"

@@ -2,7 +2,7 @@
 
 namespace eval kit {
     variable name sky130A
-    variable log_error {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|Warning from checkvalid|could not find a valid modelname}
+    variable log_error {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|Warning from checkvalid|could not find a valid modelname|No compatibility mode selected}
 }
 
 # Return the kit folder, refusing any kit but sky130A
@@ -21,18 +21,91 @@ proc kit::folder {{kit sky130A}} {
     return $folder
 }
 
-# Read the [[corner]] tables of a limits file
-proc kit::corners {limits} {
+# Return one input as a finite number within its range
+proc kit::number {name value low high} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]
+            || $number != $number || abs($number) == Inf} {
+        error "$name '$value' is not a finite number"
+    }
+    if {$number < $low || $number > $high} {
+        error "$name $value lies outside $low to $high"
+    }
+    return $number
+}
+
+# Write a number the same way every time it names a key
+proc kit::key {number} {
+    if {$number == round($number)} {
+        return [expr {round($number)}]
+    }
+    return [format %.6g $number]
+}
+
+# Return a list input as distinct key numbers
+proc kit::numbers {name values low high} {
+    if {![string is list $values] || [llength $values] == 0} {
+        error "$name is empty, it needs at least one value"
+    }
+    set found {}
+    foreach value $values {
+        set key [key [number $name $value $low $high]]
+        if {$key in $found} {
+            error "$name holds $value twice"
+        }
+        lappend found $key
+    }
+    return $found
+}
+
+# Read -name value pairs over their defaults
+proc kit::options {defaults arguments} {
+    if {[llength $arguments] % 2 != 0} {
+        error "options come as -name value pairs, got '$arguments'"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "unknown option '$key' ([join [dict keys $defaults] {, }])"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
+# Refuse a corner that kit::corners could not have made, and return its name
+proc kit::check_corner {corner} {
+    if {![string is list $corner] || [llength $corner] < 2 || [llength $corner] % 2 != 0} {
+        error "corner '$corner' is not a corner of kit::corners"
+    }
+    foreach key {name process vdd temp res cap} {
+        if {![dict exists $corner $key]} {
+            error "the corner has no $key"
+        }
+    }
+    set name [dict get $corner name]
+    if {![regexp {^\w+$} $name]} {
+        error "corner name '$name' is not a plain word"
+    }
+    number "vdd of corner $name" [dict get $corner vdd] 0.5 1.95
+    foreach key {res cap} {
+        if {[dict get $corner $key] ni {typ low high}} {
+            error "corner $name has $key '[dict get $corner $key]'"
+        }
+    }
+    return $name
+}
+
+# Return the lines of every table of one kind in a limits file, each line as {number text}
+proc kit::limit_tables {limits kind} {
     if {[catch {open $limits} channel]} {
         error "cannot read the limits file: $channel"
     }
     set text [read $channel]
     close $channel
 
-    set corners {}
+    set tables {}
     set inside 0
     set number 0
-    foreach line [split $text \n] {
+    foreach line [concat [split $text \n] {[[end]]}] {
         incr number
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} {
@@ -40,28 +113,31 @@ proc kit::corners {limits} {
         }
         if {[regexp {^\[\[?([^]]+)\]\]?$} $line -> table]} {
             if {$inside} {
-                lappend corners $corner
+                lappend tables $lines
             }
-            set inside [expr {$table eq "corner"}]
-            set corner {res typ cap typ}
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]
-                || [regexp {^(\w+)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
-            dict set corner $key $value
-        } else {
-            error "$limits line $number: cannot read '$line' in a corner"
+            set inside [expr {$table eq $kind}]
+            set lines {}
+        } elseif {$inside} {
+            lappend lines [list $number $line]
         }
     }
-    if {$inside} {
-        lappend corners $corner
-    }
+    return $tables
+}
 
+# Read the [[corner]] tables of a limits file
+proc kit::corners {limits} {
     set found {}
-    foreach corner $corners {
+    foreach lines [limit_tables $limits corner] {
+        set corner {res typ cap typ}
+        foreach entry $lines {
+            lassign $entry number line
+            if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]
+                    || [regexp {^(\w+)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
+                dict set corner $key $value
+            } else {
+                error "$limits line $number: cannot read '$line' in a corner"
+            }
+        }
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
                 error "$limits: a corner has no $key"
@@ -82,48 +158,33 @@ proc kit::corners {limits} {
 
 # Read the [[spec]] tables of a limits file as name, figure, limit sense, limit and temperatures
 proc kit::specs {limits} {
-    if {[catch {open $limits} channel]} {
-        error "cannot read the limits file: $channel"
-    }
-    set text [read $channel]
-    close $channel
-
     set specs {}
-    set spec {}
-    set inside 0
-    foreach line [concat [split $text \n] {[[end]]}] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {[regexp {^\[\[?([^]]+)\]\]?$} $line -> table]} {
-            if {$inside} {
-                foreach key {name figure} {
-                    if {![dict exists $spec $key]} {
-                        error "$limits: a spec has no $key"
-                    }
+    foreach lines [limit_tables $limits spec] {
+        set spec {}
+        foreach entry $lines {
+            set line [lindex $entry 1]
+            if {[regexp {^(name|figure|unit)\s*=\s*"([^"]*)"$} $line -> key value]} {
+                dict set spec $key $value
+            } elseif {[regexp {^(min|max)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
+                if {![string is double -strict $value]} {
+                    error "$limits: cannot read the limit '$line'"
                 }
-                if {[dict exists $spec min] == [dict exists $spec max]} {
-                    error "$limits: spec [dict get $spec name] needs exactly one of min and max"
-                }
-                dict set specs [dict get $spec name] $spec
+                dict set spec sense $key
+                dict set spec $key $value
+                dict set spec limit $value
+            } elseif {[regexp {^at\s*=\s*\{\s*temp\s*=\s*\[([^]]*)\]\s*\}$} $line -> temps]} {
+                dict set spec temps [lmap value [split $temps ,] {string trim $value}]
             }
-            set inside [expr {$table eq "spec"}]
-            set spec {}
-            continue
         }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp {^(name|figure|unit)\s*=\s*"([^"]*)"$} $line -> key value]} {
-            dict set spec $key $value
-        } elseif {[regexp {^(min|max)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
-            if {![string is double -strict $value]} {
-                error "$limits: cannot read the limit '$line'"
+        foreach key {name figure} {
+            if {![dict exists $spec $key]} {
+                error "$limits: a spec has no $key"
             }
-            dict set spec sense $key
-            dict set spec $key $value
-            dict set spec limit $value
-        } elseif {[regexp {^at\s*=\s*\{\s*temp\s*=\s*\[([^]]*)\]\s*\}$} $line -> temps]} {
-            dict set spec temps [lmap value [split $temps ,] {string trim $value}]
         }
+        if {[dict exists $spec min] == [dict exists $spec max]} {
+            error "$limits: spec [dict get $spec name] needs exactly one of min and max"
+        }
+        dict set specs [dict get $spec name] $spec
     }
     if {[dict size $specs] == 0} {
         error "$limits holds no spec"
@@ -194,10 +255,24 @@ proc kit::models {corner} {
 }
 
 # Write the ngspice start-up file that the kit's models need
+#
+# A file that already holds the text is left alone, because a run that starts
+# in the same folder may be reading it at that moment.
 proc kit::spiceinit {folder} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    set text "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    set path [file join $folder .spiceinit]
+    if {[file exists $path]} {
+        set channel [open $path]
+        set old [read $channel]
+        close $channel
+        if {$old eq $text} {
+            return
+        }
+    }
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
     close $channel
+    file rename -force $path.part $path
 }
 
 # Return the lines of an ngspice log that make its results worthless
@@ -252,6 +327,11 @@ proc kit::ngspice_all {runs limit} {
     set queue [dict keys $runs]
     set pipes {}
     set results {}
+
+    # Write every start-up file before any run reads one
+    dict for {name run} $runs {
+        kit::spiceinit [lindex $run 0]
+    }
     while {[llength $queue] > 0 || [dict size $pipes] > 0} {
 
         # Start runs up to the limit
@@ -259,7 +339,6 @@ proc kit::ngspice_all {runs limit} {
             set queue [lassign $queue name]
             lassign [dict get $runs $name] folder deck
             set folder [file normalize $folder]
-            kit::spiceinit $folder
             set here [pwd]
             cd $folder
             set ::env(SPICE_USERINIT_DIR) $folder

@@ -1570,15 +1570,7 @@ proc sro::main {arguments} {
     set options [dict create -out [file join $root build sizing] -kit sky130A \
         -limits [file join $root signoff sro.limits.toml] -page [file join $root doc sizing.rst] \
         -tables [file join $root tables] -inductors $inductors -jobs 5]
-    if {[llength $arguments] % 2 != 0} {
-        error "arguments come as -name value pairs"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key' ([join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
+    set options [kit::options $options $arguments]
     foreach inductance [dict get $options -inductors] {
         if {![string is double -strict $inductance] || $inductance < 2.7e-9 * 0.999 || $inductance > 12e-9 * 1.001} {
             error "the inductance '$inductance' lies outside the study's 2.7 to 12 nH"

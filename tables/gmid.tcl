@@ -388,16 +388,7 @@ proc gmid_gen::check_run {folder name status} {
 proc gmid_gen::main {arguments} {
     variable devices
     variable root
-    set options [dict create -out [file join $root build tables] -kit sky130A -jobs 5]
-    if {[llength $arguments] % 2 != 0} {
-        error "arguments come as -name value pairs"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key' (-out, -kit, -jobs)"
-        }
-        dict set options $key $value
-    }
+    set options [kit::options [dict create -out [file join $root build tables] -kit sky130A -jobs 5] $arguments]
     set jobs [dict get $options -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "-jobs '$jobs' is not a whole number of at least 1"

@@ -15,9 +15,9 @@ proc bias_near {what got expected tolerance {unit ""} {scale 1}} {
 }
 
 # Mirror unit at tt, 27 C
-set bias_low [bias::key 2e-6]
-set bias_high [bias::key 1e-5]
-set bias_top [bias::key 2e-5]
+set bias_low [kit::key 2e-6]
+set bias_high [kit::key 1e-5]
+set bias_top [kit::key 2e-5]
 case "bias mirror at tt, 27 C" {
     set bias_mirror [bias::mirror $bias_scratch $bias_tt -temps 27 -currents [list 5e-7 $bias_low $bias_high $bias_top]]
     foreach current [list 5e-07 $bias_low $bias_high $bias_top] {

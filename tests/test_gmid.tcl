@@ -281,7 +281,7 @@ set gmid_refusals {
     "-jobs 0"       {}          "-jobs '0' is not a whole number of at least 1"
     "-jobs two"     {}          "-jobs 'two' is not a whole number of at least 1"
     "-output x"     {}          "unknown option '-output'"
-    "-jobs"         {}          "arguments come as -name value pairs"
+    "-jobs"         {}          "options come as -name value pairs"
     ""              {PDK_ROOT}  "PDK_ROOT is not set"
 }
 set serial 0

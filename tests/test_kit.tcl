@@ -102,6 +102,8 @@ set kit_log_cases {
     "Error = 0.2"                                          0
     "error_pct = 0.3"                                      0
     "No. of Data Rows : 183"                               0
+    "Note: No compatibility mode selected!"                1
+    "Note: Compatibility modes selected: hs a"             0
 }
 foreach {line count} $kit_log_cases {
     case "kit log scan: $line" [list apply {{line count} {
@@ -139,6 +141,23 @@ case "kit ngspice_all returns each run's log, apart" {
     foreach name {one two three} value {1 2 3} {
         if {![regexp -line {^level (\S+)$} [dict get $logs $name] -> level] || abs($level - $value) > 1e-9} {
             error "run $name logged the level '[dict get $logs $name]', expected $value"
+        }
+    }
+}
+
+case "kit ngspice_all runs two decks of one folder with the start-up file" {
+    set folder [file join $::kit_scratch parallel shared]
+    file mkdir $folder
+    set runs {}
+    foreach name {first second third fourth} {
+        set channel [open [file join $folder $name.sp] w]
+        puts $channel "* $name\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nquit\n.endc\n.end"
+        close $channel
+        dict set runs $name [list $folder $name.sp]
+    }
+    dict for {name text} [kit::ngspice_all $runs 4] {
+        if {![string match "*Compatibility modes selected: hs a*" $text]} {
+            error "run $name did not read the start-up file"
         }
     }
 }

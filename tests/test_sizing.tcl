@@ -326,39 +326,31 @@ case "sizing refuses a garbled table" {
     sizing_refuses [list -tables [file join $sizing_scratch tables]] "nfet_01v8_lvt.tcl line 1: not a list of words"
 }
 
-case "sizing refuses a limits file without tt" {
+# Write a copy of the limits file with some text replaced and more appended, and return its path
+proc sizing_limits {name changes {appended ""}} {
     set channel [open signoff/sro.limits.toml]
-    set text [string map {{name = "tt"} {name = "typical"}} [read $channel]]
+    set text [string map $changes [read $channel]]
     close $channel
-    set limits [file join $sizing_scratch no_tt.limits.toml]
-    set channel [open $limits w]
-    puts $channel $text
+    set path [file join $::sizing_scratch $name.limits.toml]
+    set channel [open $path w]
+    puts $channel $text$appended
     close $channel
-    sizing_refuses [list -limits $limits] "holds no tt corner at 27 C"
+    return $path
+}
+
+case "sizing refuses a limits file without tt" {
+    sizing_refuses [list -limits [sizing_limits no_tt {{name = "tt"} {name = "typical"}}]] "holds no tt corner at 27 C"
     sro::read_limits signoff/sro.limits.toml
 }
 
 case "sizing refuses a limits file without the area row" {
-    set channel [open signoff/sro.limits.toml]
-    set text [string map {{name = "area"} {name = "footprint"}} [read $channel]]
-    close $channel
-    set limits [file join $sizing_scratch no_area.limits.toml]
-    set channel [open $limits w]
-    puts $channel $text
-    close $channel
-    sizing_refuses [list -limits $limits] "has no area row"
+    sizing_refuses [list -limits [sizing_limits no_area {{name = "area"} {name = "footprint"}}]] "has no area row"
     sro::read_limits signoff/sro.limits.toml
 }
 
 case "sizing refuses an unknown corner" {
-    set channel [open signoff/sro.limits.toml]
-    set text [read $channel]
-    close $channel
-    set limits [file join $sizing_scratch unknown.limits.toml]
-    set channel [open $limits w]
-    puts $channel "$text\n\[\[corner\]\]\nname = \"xx\"\nprocess = \"nokit\"\nvdd = 1.2\ntemp = 27"
-    close $channel
-    sizing_refuses [list -limits $limits -out [file join $sizing_scratch refused]] "no section 'nokit'"
+    set limits [sizing_limits unknown {} "\n\[\[corner\]\]\nname = \"xx\"\nprocess = \"nokit\"\nvdd = 1.2\ntemp = 27"]
+    sizing_refuses [list -limits $limits] "no section 'nokit'"
 }
 
 # Checks against ngspice at tt, 27 C on one design
@@ -388,6 +380,16 @@ proc sizing_inductor {tank suffix} {
     return [list "L$suffix p$suffix x$suffix [dict get $tank l]" "R$suffix x$suffix n$suffix [dict get $tank rs]"]
 }
 
+# Write a deck into its own run folder, run it and return the log
+proc sizing_run {name lines} {
+    set folder [file join $::sizing_scratch $name]
+    file mkdir $folder
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return [kit::ngspice $folder $name.sp]
+}
+
 # Critical current: the tail current at which a kicked tank neither grows nor decays
 #
 # Three copies of the quad on the tank run at 0.85, 1 and 1.15 times the
@@ -415,12 +417,7 @@ case sizing_critical_tt27 {
         lappend lines "echo \"growth $suffix \$&early$suffix \$&late$suffix\""
     }
     lappend lines "quit" ".endc" ".end"
-    set folder [file join $sizing_scratch critical]
-    file mkdir $folder
-    set channel [open [file join $folder critical.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set log [kit::ngspice $folder critical.sp]
+    set log [sizing_run critical $lines]
     set rates {}
     foreach suffix {a b c} {
         if {![regexp -line "^growth $suffix (\\S+) (\\S+)$" $log -> early late] || $early <= 0 || $late <= 0} {
@@ -443,8 +440,8 @@ case sizing_critical_tt27 {
     sizing_near "critical current" $critical $found ngspice 0.15 uA 1e6
 }
 
-# Write the tank of the chosen code as built: L and Rs, fixed MIM, bank units, switches off, quad at the SA current
-proc sizing_tank_deck {path title analysis {gate vdd} {current {}} {source "dc 0 ac 1"}} {
+# Run the tank of the chosen code as built: L and Rs, fixed MIM, bank units, switches, quad at the SA current
+proc sizing_tank_deck {name title analysis {gate vdd} {current {}} {source "dc 0 ac 1"}} {
     global sizing_data sizing_design sizing_prediction sizing_tank sizing_corner
     if {$current eq ""} {
         set current [dict get $sizing_prediction sa_current]
@@ -466,10 +463,7 @@ proc sizing_tank_deck {path title analysis {gate vdd} {current {}} {source "dc 0
     lappend lines "XS2 n $gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=[dict get $switches side] l=0.35"
     lappend lines "XS3 p $gate n vdd sky130_fd_pr__pfet_01v8_lvt w=[dict get $switches short] l=0.35"
     lappend lines "Iin n p $source" ".control" {*}$analysis "quit" ".endc" ".end"
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    return [sizing_run $name $lines]
 }
 
 case sizing_resonance_tt27 {
@@ -477,11 +471,9 @@ case sizing_resonance_tt27 {
     set engine [lindex [dict get $sizing_prediction sa_freq] $code]
     set low [expr {$engine * 0.99}]
     set high [expr {$engine * 1.01}]
-    set folder [file join $sizing_scratch resonance]
-    sizing_tank_deck [file join $folder resonance.sp] "SA-state resonance of code $code" [list \
+    set log [sizing_tank_deck resonance "SA-state resonance of code $code" [list \
         "ac lin 2001 $low $high" "let b = imag(1/v(p,n))" \
-        "meas ac zero when b=0 cross=1" "echo \"zero \$&zero\""]
-    set log [kit::ngspice $folder resonance.sp]
+        "meas ac zero when b=0 cross=1" "echo \"zero \$&zero\""]]
     if {![regexp -line {^zero (\S+)$} $log -> found] || ![string is double -strict $found]} {
         error "the tank's susceptance does not cross zero between $low and $high Hz"
     }
@@ -490,10 +482,8 @@ case sizing_resonance_tt27 {
 
 case sizing_noise_tt27 {
     set frequency [lindex [dict get $sizing_prediction sa_freq] [dict get $sizing_prediction bank_code]]
-    set folder [file join $sizing_scratch noise]
-    sizing_tank_deck [file join $folder noise.sp] "noise of the tank at the SA current" [list \
-        "noise v(p,n) iin lin 1 $frequency $frequency" "let s = inoise_spectrum^2" "echo \"density \$&s\""]
-    set log [kit::ngspice $folder noise.sp]
+    set log [sizing_tank_deck noise "noise of the tank at the SA current" [list \
+        "noise v(p,n) iin lin 1 $frequency $frequency" "let s = inoise_spectrum^2" "echo \"density \$&s\""]]
     if {![regexp -line {^density (\S+)$} $log -> density] || ![string is double -strict $density]} {
         error "no noise density in the log"
     }
@@ -545,12 +535,10 @@ case "sizing thermal bound by hand at tt, 27 C" {
 # The envelope's decay rate between 100 and 1 mV is set against the engine's
 # slowest root, which its release time divides into ln(1.2 V / 1 mV).
 case sizing_release_tt27 {
-    set folder [file join $sizing_scratch release]
-    sizing_tank_deck [file join $folder release.sp] "release with the quench-off switches on" [list \
+    set log [sizing_tank_deck release "release with the quench-off switches on" [list \
         "tran 10p 300n 0 10p" "let d = abs(v(p) - v(n))" \
         "meas tran high when d=0.1 cross=LAST" "meas tran low when d=1m cross=LAST" \
-        "echo \"release \$&high \$&low\""] 0 0 "pulse(0 6m 1n 0.1n 0.1n 1n 1)"
-    set log [kit::ngspice $folder release.sp]
+        "echo \"release \$&high \$&low\""] 0 0 "pulse(0 6m 1n 0.1n 0.1n 1n 1)"]
     if {![regexp -line {^release (\S+) (\S+)$} $log -> high low] || $low <= $high} {
         error "no decay from 100 mV to 1 mV in the log"
     }
@@ -609,12 +597,7 @@ case sizing_settle_tt27 {
             "echo \"settle $copy \$&final$copy \$&cross$copy \$&node$copy\""
     }
     lappend lines "quit" ".endc" ".end"
-    set folder [file join $sizing_scratch settle]
-    file mkdir $folder
-    set channel [open [file join $folder settle.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set log [kit::ngspice $folder settle.sp]
+    set log [sizing_run settle $lines]
     foreach copy {g s} {
         if {![regexp -line "^settle $copy (\\S+) (\\S+) (\\S+)$" $log -> final($copy) cross($copy) node($copy)]} {
             error "no settling of copy $copy in the log"
@@ -639,13 +622,7 @@ case "sizing limits are the specification's" {
 }
 
 case "sizing refuses a limits file that gives the current in mA" {
-    set channel [open signoff/sro.limits.toml]
-    set text [string map {{unit = "uA"} {unit = "mA"}} [read $channel]]
-    close $channel
-    set limits [file join $sizing_scratch milliamps.limits.toml]
-    set channel [open $limits w]
-    puts $channel $text
-    close $channel
+    set limits [sizing_limits milliamps {{unit = "uA"} {unit = "mA"}}]
     set saved $sro::limits
     expect_error {sro::read_limits $limits} "gives the current row in 'mA'"
     set sro::limits $saved
