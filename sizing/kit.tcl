@@ -94,13 +94,19 @@ proc kit::check_corner {corner} {
     return $name
 }
 
-# Return the lines of every table of one kind in a limits file, each line as {number text}
-proc kit::limit_tables {limits kind} {
-    if {[catch {open $limits} channel]} {
-        error "cannot read the limits file: $channel"
+# Return a file's text, or fail naming what the file is
+proc kit::read_file {path what} {
+    if {[catch {open $path} channel]} {
+        error "cannot read the $what: $channel"
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Return the lines of every table of one kind in a limits file, each line as {number text}
+proc kit::limit_tables {limits kind} {
+    set text [read_file $limits "limits file"]
 
     set tables {}
     set inside 0
@@ -194,11 +200,7 @@ proc kit::specs {limits} {
 
 # Return the model lines of one kit section, with whole paths and its calls written out
 proc kit::section {path section} {
-    if {[catch {open $path} channel]} {
-        error "cannot read the model library: $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_file $path "model library"]
     if {![regexp -line -indices "^\\.lib [string map {. \\.} $section]\[ \t]*\$" $text match]} {
         error "$path has no section '$section'"
     }
@@ -339,13 +341,18 @@ proc kit::ngspice_all {runs limit} {
             set queue [lassign $queue name]
             lassign [dict get $runs $name] folder deck
             set folder [file normalize $folder]
+
+            # Keep stderr apart, because its notes would break the lines the deck echoes
             set here [pwd]
             cd $folder
             set ::env(SPICE_USERINIT_DIR) $folder
-            # Keep stderr apart, because its notes would break the lines the deck echoes
-            set pipe [open |[list ngspice -b [file tail $deck] 2> [file rootname [file tail $deck]].err] r]
+            set failed [catch {open |[list ngspice -b [file tail $deck] 2> [file rootname [file tail $deck]].err] r} pipe]
             unset ::env(SPICE_USERINIT_DIR)
             cd $here
+            if {$failed} {
+                kit::stop $pipes
+                error "ngspice did not start on $name: $pipe"
+            }
             fconfigure $pipe -blocking 0
             dict set pipes $name $pipe
             dict set results $name [list $folder [file join $folder [file rootname [file tail $deck]].log] ""]
@@ -365,14 +372,20 @@ proc kit::ngspice_all {runs limit} {
         close $channel
         set errors [kit::log_errors $text]
         if {$status ne "" || [llength $errors] > 0} {
-            foreach pipe [dict values $pipes] {
-                catch {close $pipe}
-            }
+            kit::stop $pipes
             error "ngspice failed on $name: [join [lrange [concat $errors [list $status]] 0 2] {; }]"
         }
         dict set results $name $text
     }
     return $results
+}
+
+# Stop the runs still going
+proc kit::stop {pipes} {
+    foreach pipe [dict values $pipes] {
+        catch {exec kill {*}[pid $pipe]}
+        catch {close $pipe}
+    }
 }
 
 # Gather one run's output until it ends

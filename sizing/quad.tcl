@@ -214,9 +214,9 @@ proc quad::characterise {folder corners {limit 5}} {
             set path [file join $run $kind.sp]
             set log [file join $run $kind.log]
             set reader [dict get $readers $kind]
-            if {[file exists $path] && [file exists $log] && [read_file $path] eq $deck
-                    && [llength [kit::log_errors [read_file $log]]] == 0
-                    && ![catch {{*}$reader [read_file $log]} result]} {
+            if {[file exists $path] && [file exists $log] && [kit::read_file $path "quad deck"] eq $deck
+                    && [llength [kit::log_errors [kit::read_file $log "quad log"]]] == 0
+                    && ![catch {{*}$reader [kit::read_file $log "quad log"]} result]} {
                 dict set found $kind $name $result
                 continue
             }
@@ -241,14 +241,6 @@ proc quad::characterise {folder corners {limit 5}} {
     }
     return [dict create currents $currents curves [dict get $found quad] \
         settle_currents $settle_currents settle [dict get $found settle]]
-}
-
-# Return a file's text
-proc quad::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Common-mode fall at QUENCH rise
@@ -315,7 +307,7 @@ proc quad::settle_deck {corner currents} {
 proc quad::mirror_lines {} {
     variable here
     set path [file join [file dirname $here] layout cells mirror_unit.spice]
-    set text [read_file $path]
+    set text [kit::read_file $path "mirror unit schematic"]
     if {![regexp {\.subckt mirror_unit D EN G S B\n.*?\.ends} $text found]} {
         error "$path holds no mirror_unit subcircuit with ports D EN G S B"
     }

@@ -572,11 +572,10 @@ proc sro::leaf_size {name} {
         return $leaves($name)
     }
     set path [file join $root build mag $name.mag]
-    if {[catch {open $path} channel]} {
+    if {![file exists $path]} {
         error "the leaf cell $name is not drawn ($path), run make cells first"
     }
-    set text [read $channel]
-    close $channel
+    set text [kit::read_file $path "leaf cell $name"]
     if {![regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
         error "$path has no magscale line"
     }
@@ -1025,11 +1024,7 @@ proc sro::area {data design} {
 # Return how many MIM layers the fixed array stacks, 2 when the kit models cap_mim_m3_2 as cap_mim_m3_1
 proc sro::mim_layers {} {
     set path [file join [kit::folder] libs.tech combined continuous models_capacitors.spice]
-    if {[catch {open $path} channel]} {
-        error "cannot read the kit's capacitor models: $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [kit::read_file $path "kit's capacitor models"]
     set bodies {}
     foreach name {m3_1 m3_2} {
         if {![regexp "\\.subckt\\s+sky130_fd_pr__cap_mim_$name\\s(.*?)\\.ends sky130_fd_pr__cap_mim_$name" $text -> body]} {
@@ -1546,11 +1541,7 @@ proc sro::report {data study chosen halved} {
 
 # Replace the generated section of a page, keeping what is written above it
 proc sro::write_page {path source text} {
-    if {[catch {open $source} channel]} {
-        error "cannot read the sizing page: $channel"
-    }
-    set page [read $channel]
-    close $channel
+    set page [kit::read_file $source "sizing page"]
     set index [string first $sro::marker $page]
     if {$index >= 0} {
         set page [string range $page 0 $index-1]
