@@ -80,13 +80,6 @@ proc bias::slurp {path} {
     return $text
 }
 
-# Write a whole text file
-proc bias::spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Read one wrdata file into a dict of columns, refusing a short or garbled one
 proc bias::read_data {path vectors {rows 0}} {
     if {![file isfile $path]} {
@@ -164,13 +157,13 @@ proc bias::run {folder name deck reader checker} {
 
     # Clear the old data files, because a file that ngspice fails to write must not be read from the last run
     file delete $store {*}[glob -nocomplain -directory $folder $name.txt ${name}_*.txt]
-    spill $path $deck
+    kit::write_file $path $deck
     set start [clock milliseconds]
     kit::ngspice $folder $path
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set results [{*}$reader $folder]
     {*}$checker $results
-    spill $store [list deck $sum results $results]
+    kit::write_file $store [list deck $sum results $results]
     return [list $results 0 $seconds]
 }
 

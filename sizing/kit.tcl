@@ -104,6 +104,15 @@ proc kit::read_file {path what} {
     return $text
 }
 
+# Write a file whole, through a temporary file, so that no reader sees it half written
+proc kit::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
+
 # Return the lines of every table of one kind in a limits file, each line as {number text}
 proc kit::limit_tables {limits kind} {
     set text [read_file $limits "limits file"]
@@ -271,10 +280,7 @@ proc kit::spiceinit {folder} {
             return
         }
     }
-    set channel [open $path.part w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.part $path
+    write_file $path $text
 }
 
 # Return the lines of an ngspice log that make its results worthless
