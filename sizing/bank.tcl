@@ -228,17 +228,6 @@ proc bank::deck {corner options devices} {
     set lines [list "* bank unit, MIM and pfet switch figures at [dict get $corner name]"]
     lappend lines {*}[models $corner] "" "Vdd vdd 0 $vdd"
 
-    lappend lines "" "* units of each side and switch width"
-    set index 0
-    foreach side $sides {
-        incr index
-        set column 0
-        foreach switch $switches {
-            incr column
-            lappend lines {*}[unit_lines $devices unit_${index}_$column $side $switch]
-        }
-    }
-
     lappend lines "" "* one MIM of each side"
     set index 0
     foreach side $sides {
@@ -246,7 +235,7 @@ proc bank::deck {corner options devices} {
         lappend lines "Vmim$index mim$index 0 dc 0 ac 1" "Xmim$index mim$index 0 $mim w=$side l=$side"
     }
 
-    # Drive every unit differentially about the tank common mode
+    # Drive every unit of each side and switch width differentially about the tank common mode, on and off
     lappend lines "" "* units on (EN and HOLD at VDD) and off (both at VSS)"
     set index 0
     foreach side $sides {
@@ -254,6 +243,7 @@ proc bank::deck {corner options devices} {
         set column 0
         foreach switch $switches {
             incr column
+            lappend lines {*}[unit_lines $devices unit_${index}_$column $side $switch]
             foreach state {on off} gate {vdd 0} {
                 set tag ${state}_${index}_$column
                 lappend lines "Vp$tag p$tag 0 dc $vcm ac 0.5" "Vn$tag n$tag 0 dc $vcm ac 0.5 180"
@@ -479,9 +469,7 @@ proc bank::characterise {folder corner args} {
         file delete [file join $folder op_$temp.txt] [file join $folder ac_$temp.txt]
     }
     set path [file join $folder bank.sp]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
+    kit::write_file $path $deck
 
     set start [clock milliseconds]
     set log [kit::ngspice $folder $path]
@@ -497,12 +485,7 @@ proc bank::characterise {folder corner args} {
         figures $folder $temp $options results
     }
     check_results $results $options
-
-    # Write the cache under another name first, so that a broken write leaves none
-    set channel [open $results_path.new w]
-    puts $channel [list deck $deck results $results]
-    close $channel
-    file rename -force $results_path.new $results_path
+    kit::write_file $results_path [list deck $deck results $results]\n
     puts "bank $name: simulated in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
     dict set results cached 0
     return $results

@@ -373,9 +373,7 @@ proc kit::ngspice_all {runs limit} {
         set channel [open [file rootname $log].err]
         append text [read $channel]
         close $channel
-        set channel [open $log w]
-        puts -nonewline $channel $text
-        close $channel
+        write_file $log $text
         set errors [kit::log_errors $text]
         if {$status ne "" || [llength $errors] > 0} {
             kit::stop $pipes

@@ -221,9 +221,7 @@ proc quad::characterise {folder corners {limit 5}} {
                 continue
             }
             file delete $log
-            set channel [open $path w]
-            puts -nonewline $channel $deck
-            close $channel
+            kit::write_file $path $deck
             dict set runs "$name $kind" [list $run $kind.sp]
         }
     }

@@ -188,10 +188,24 @@ proc sro::pfet_off {corner temp vsd} {
 proc sro::budget {data tank g0s quad points regen_time} {
     variable on_time
     variable period
-    set trim [size_trim $data $points]
     set design [dict create quad $quad switches {short 0 side 0} bank {side 20}]
-    set sa {}
-    dict for {key state} $points {
+    set sa [sa_states $data $design [size_trim $data $points] $points]
+    set units [size_regen $data $tank $quad $g0s $sa $regen_time]
+    set found {}
+    dict for {key point} $sa {
+        lassign $key corner temp
+        set mirror [mirror_state $data $corner $temp]
+        dict set found $key [expr {([dict get $point current] * $on_time + $units * [dict get $mirror unit] * $regen_time) / $period
+            + [dict get $mirror bias]}]
+    }
+    return $found
+}
+
+# Return the SA state of every point at its kept TRIM code, with the common-mode settling before it
+proc sro::sa_states {data design trim criticals} {
+    set quad [dict get $design quad]
+    set found {}
+    dict for {key state} $criticals {
         lassign $key corner temp
         set unit [dict get [mirror_state $data $corner $temp] unit]
         set code [kept_code $trim $unit [dict get $state current]]
@@ -200,16 +214,8 @@ proc sro::budget {data tank g0s quad points regen_time} {
         }
         set current [trim_current $trim $unit $code]
         set at [quad_state [dict get $data quad] $corner $temp [dict get $quad type] [dict get $quad fingers] $current]
-        dict set sa $key [dict merge [settling $data $design $corner $temp $current [dict get $at cm]] \
-            [dict create current $current gm [dict get $at gm]]]
-    }
-    set units [size_regen $data $tank $quad $g0s $sa $regen_time]
-    set found {}
-    dict for {key point} $sa {
-        lassign $key corner temp
-        set mirror [mirror_state $data $corner $temp]
-        dict set found $key [expr {([dict get $point current] * $on_time + $units * [dict get $mirror unit] * $regen_time) / $period
-            + [dict get $mirror bias]}]
+        dict set found $key [dict merge [settling $data $design $corner $temp $current [dict get $at cm]] \
+            [dict create code $code current $current gm [dict get $at gm] state $at]]
     }
     return $found
 }
@@ -731,7 +737,11 @@ proc sro::size_regen {data tank quad g0s sa regen_time} {
         }
         set floor [expr {max($floor, ($least - [dict get $point current]) / $unit)}]
     }
-    return [expr {max(int(ceil($floor)), $ceiling == Inf ? int(ceil($floor)) : int(floor($ceiling)))}]
+    set units [expr {int(ceil($floor))}]
+    if {$ceiling != Inf} {
+        set units [expr {max($units, int(floor($ceiling)))}]
+    }
+    return $units
 }
 
 # Return the common-mode settling at QUENCH rise with gated holds, and the charge with stiff holds
@@ -824,23 +834,7 @@ proc sro::design {data inductance regen_time} {
     }
     set criticals [criticals $data $tank $quad $g0s]
     set trim [size_trim $data $criticals]
-
-    # SA state at the kept code, with the common-mode settling before it
-    set sa {}
-    foreach point $points {
-        lassign $point corner temp
-        set unit [dict get [mirror_state $data $corner $temp] unit]
-        set critical [dict get $criticals $point current]
-        set code [kept_code $trim $unit $critical]
-        if {$code < 0} {
-            refuse "no TRIM code stays below critical at $corner, $temp C"
-        }
-        set current [trim_current $trim $unit $code]
-        set state [quad_state [dict get $data quad] $corner $temp [dict get $quad type] [dict get $quad fingers] $current]
-        set partial [dict create quad $quad switches $switches bank $bank]
-        set settling [settling $data $partial $corner $temp $current [dict get $state cm]]
-        dict set sa $point [dict merge $settling [dict create code $code current $current gm [dict get $state gm] state $state]]
-    }
+    set sa [sa_states $data [dict create quad $quad switches $switches bank $bank] $trim $criticals]
     set regen [size_regen $data $tank $quad $g0s $sa $regen_time]
 
     return [dict create l $inductance regen_time $regen_time tank $tank quad $quad study $study g0s $g0s criticals $criticals \
