@@ -306,7 +306,7 @@ which writes build/sizing/sro.dict and build/sizing/sizing.rst and copies the la
 
 An input out of range, an unknown kit or corner, a missing or garbled table, a limits file without its rows or its tt corner at 27 C, or an ngspice error stops the run before the sizes and the page are written. Decks already written to build/sizing stay there.
 
-build/sizing/sro.dict begins with a comment line and then holds key and value pairs: l, q and f0 of the tank, quad (finger counts, widths and lengths), mirror (unit, base, lsb, regen and reference counts), bank (unit side, switch width, fixed capacitance and its squares), switches (short and side widths), cycle (period, on-time and SR time), predictions (every figure at every point, the 16 codes' frequencies included) and area.
+build/sizing/sro.dict begins with a comment line and then holds key and value pairs: l, q and f0 of the tank, quad (finger counts, widths and lengths), mirror (the drawn unit's sizes, and the base, lsb, regen and reference counts), bank (unit side, switch width, fixed capacitance, and fixed_groups, the squares of one group of the fixed array in its mirrored halves), switches (short and side widths), bias (the reference's sizes), cycle (period, on-time and SR time), predictions (every figure at every point, the 16 codes' frequencies included) and area. sizing/netlist.tcl writes the netlist of the block from it (doc/netlist.rst).
 
 What the engine simulates
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -330,7 +330,7 @@ Every run loads the kit's combined models as signoff's header does, one ngspice 
      - one mim_unit with MIM sides of 8 to 30 um and switches of 16 to 64 um, on and off, .ac at 403.5 MHz; the MIM alone; the quench-off pfet at 0 and 1.2 V of gate
      - unit C and loss, MIM capacitance at each cap corner, switch on-resistance and off capacitance per um
    * - sizing/bias.tcl
-     - the mirror unit swept in drain voltage at unit currents of 0.5 to 20 uA; the beta-multiplier reference with its start-up leg, .op and power-up
+     - the drawn mirror unit and ten candidate units swept in drain voltage from 0 to 1 V at unit currents of 0.5 to 20 uA; the beta-multiplier reference with its start-up leg, .op and power-up
      - mirror headroom, reference current, bias VDD current, ready time
 
 Because the quad scales with its fingers at a fixed current a finger, one characterisation serves every width. The bank unit is interpolated in the square of its MIM side.
@@ -340,18 +340,23 @@ How the block is sized
 
 At each inductance and SR time (60 and 100 ns) the engine takes these steps, twice over, so that the bank's loss enters the critical conductance and the area left by the rest of the block bounds the quad.
 
-#. The quad: for each of the twelve types and pfet finger counts from 8 to 384, the critical current at each point is where the quad's net Gm reaches G0, the inductor's Gp plus the bank's and the switches' loss. The noise factor is F = (S_quad + 4 k T G0) / (4 k T Gp), and the merit is (Gm/I)/F with Gm/I = G0 / I_crit. The average current of each candidate comes from its own TRIM and SR legs as below. A quad keeps the tail if the tail node at the critical current lies 20 mV above the mirror unit's headroom (the drain voltage at which the unit gives 95 % of its current at 0.6 V) at every point. The pick rules are in the generated section.
+#. The quad: for each of the twelve types and pfet finger counts from 8 to 384, the critical current at each point is where the quad's net Gm reaches G0, the inductor's Gp plus the bank's and the switches' loss and the loop-resistance allowance. The noise factor is F = (S_quad + 4 k T G0) / (4 k T Gp), and the merit is (Gm/I)/F with Gm/I = G0 / I_crit. The average current of each candidate comes from its own TRIM and SR legs as below. A quad keeps the tail if the tail node at the critical current lies 20 mV above the mirror unit's headroom at every point. The headroom is the drain voltage at which the unit carries 95 % of the current it carries at the reference unit's own drain voltage (VDS = VG), where the copy is exact. The pick rules are in the generated section.
 #. The quench-off switches: the short between the pins and two side switches of a quarter of its width are the narrowest whole pfet fingers that release the tank from 1.2 V to 1 mV in 100 ns at the slowest point, from the slowest root of L, Rs and C with the switches' conductance across them. The on-resistance is that of a pfet whose source sits at VDD.
 #. The bank: for each switch width, the least unit side that covers the target capacitance at every point with a 0.4 % frequency margin at both ends, and the fixed array in the middle of the range that leaves. The switch with the least worst loss at the kept codes wins. The fixed array stacks cap_mim_m3_2 over cap_mim_m3_1 when the kit models the two alike.
 #. The SA leg: a base leg enabled by QUENCH and four binary TRIM bits, in mirror units, spanning the critical current of every point with a 5 % margin at both ends. At each point the kept code is the largest whose current stays below critical, as the gain loop keeps it.
 #. The SR leg: the largest number of mirror units that keeps the ON envelope of a 100 uV input below 50 mV at every point, but never fewer than take Gm 10 % above G0 everywhere. A weak-inversion pair's large-signal Gm goes as 1 - a^2/4 with a the amplitude over 2 n Vt, so it has fallen by 10 % near 45 mV at 27 C, and 50 mV is taken as the end of the linear range.
+
+Once the inductance is chosen, the engine sizes that design again with each mirror-unit candidate (widths of 2 to 8 um and lengths of 0.5 to 4 um, each drawn in Magic for its cell size) and picks the unit with the least area whose tail stays 20 mV above its headroom at the SA and SR currents of every point within the area row. Without one, it takes the largest worst margin within the area row. When the pick differs from the drawn mirror_unit, the run says so, and the leaf cell's defaults must be redrawn at the pick before the study is taken.
+
+The loop-resistance allowance stands for the resistance in series with the tank capacitance that the layout adds: the tank straps, the contacts and the capacitor plates. A resistance r in series with C adds r (w0 C)^2 = r / (w0 L)^2 across the tank at resonance, in proportion to the inductor's own Rs, so the allowance is a share of G0 that the tiler must meet.
 
 The quench of the predictions holds Gm at 0 while the common mode settles, then at the kept code's Gm until REGEN, then at the Gm of the SA and SR currents until QUENCH falls. The ratio takes the effective window of that whole quench at the chosen code's offset and at half a bank step, and F at the SA current. The thermal bound takes the sized quad at the SA current that the 150 uA budget leaves after the bias and the SR leg, lets the inductor's loss grow to all of that Gm but the other loss, and takes the whole on-time with the input on the tank.
 
 Limits of the engine
 ~~~~~~~~~~~~~~~~~~~~
 
-* The quad is characterised on an ideal tail, so a tail node below the mirror's headroom shows as a negative margin and is not simulated with the real mirror.
+* The quad is characterised on an ideal tail, so a tail node below the mirror's headroom shows as a negative margin and is not simulated with the real mirror. The netlist's tail switch (doc/netlist.rst) drops a few mV more at the SR current, which the margins leave out.
+* The average current takes the bias reference's VDD current and the legs. The leakage of the enable logic, about 2 uA at fs and ff, 125 C with QUENCH low in the netlist, is left out.
 * The noise of the whole window is taken at the SA current, and the SR step is taken as linear. The offset is held at its SA-state value through regeneration, while the tank moves toward its free-running frequency, which makes the ratio slightly optimistic.
 * The area is the sum of the drawn leaf cells' boxes, the bank units widened with their MIM and switch, and 30 % for routing. It is an estimate until the tiler exists, and the choice of inductance can turn on it.
 * The kick of the common-mode fall assumes a 0.1 % mismatch between the pins and a tank that rings by 2/(w0 t) of a ramp of length t.
@@ -371,42 +376,42 @@ Checks of the engine
      - source
      - tolerance
    * - critical current (uA)
-     - 160.4
-     - 161.1
+     - 167.4
+     - 168.3
      - kicked tank at three tail currents
      - 15 %
    * - SA-state resonance of code 7 (MHz)
-     - 403.876
-     - 403.872
+     - 403.893
+     - 403.890
      - .ac of the tank as built
      - 0.2 %
    * - noise factor F
-     - 2.272
-     - 2.243
+     - 2.347
+     - 2.270
      - .noise of the tank as built
      - 5 %
    * - release decay rate (1/us)
-     - 93.5
-     - 98.0
+     - 95.0
+     - 98.1
      - the tank as built, kicked with the switches on
      - 15 %
    * - common-mode settling at QUENCH rise (ns)
      - 6.1
-     - 4.8
+     - 4.7
      - two quench cycles with the whole bank on
      - 30 %
    * - SA-state resonance of code 5 (MHz)
-     - 410.137
-     - 410.137
+     - 410.155
+     - 410.155
      - hand, from the bank's capacitances
      - 1e-6
    * - thermal bound at a 300 uA SA current
-     - 10.576
-     - 10.576
+     - 10.312
+     - 10.312
      - hand, from the quad's figures
      - 1e-6
 
-In the settling run, holds gated by QUENCH keep the bank's switch nodes at -0.05 V or above, while holds left on let them dip to -0.25 V as the common mode falls, which is review case R3. The test also holds the engine's picks in both orders, each limit just inside and just past, the switch sizing and loads by hand, and the refusals of an inductance outside the study, the kit nokit, an unknown option or corner, a missing or garbled table, and a limits file in other units, without its area row or without tt.
+In the settling run, holds gated by QUENCH keep the bank's switch nodes at -0.048 V or above, while holds left on let them dip to -0.251 V as the common mode falls, which is review case R3. The test also holds the engine's picks in both orders, each limit just inside and just past, the switch sizing and loads by hand, and the refusals of an inductance outside the study, the kit nokit, an unknown option or corner, a missing or garbled table, and a limits file in other units, without its area row or without tt.
 
 .. The section below is generated by sizing/sro.tcl (make sizing). Edit the engine, not this text.
 
@@ -441,85 +446,85 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
    * - 3.3
      - 100
      - 128 x 4 um, nfet x8 at L 0.3 um
-     - 6.04 (fs 125)
-     - 5.65 (fs 125)
-     - 1.69
-     - 238.0 (ff 125)
-     - 68217
-     - 96.7
+     - 5.86 (fs 125)
+     - 5.46 (fs 125)
+     - 1.64
+     - 242.5 (ff 125)
+     - 68543
+     - 92.9
      - current, sensitivity, area
    * - 3.9
      - 100
-     - 96 x 4 um, nfet x8 at L 0.3 um
-     - 5.61 (fs 125)
-     - 5.27 (fs 125)
-     - 1.58
-     - 195.0 (ff 125)
-     - 57478
-     - 96.2
+     - 128 x 4 um, nfet x8 at L 0.3 um
+     - 5.06 (fs 125)
+     - 5.02 (fs 125)
+     - 1.51
+     - 204.1 (ff 125)
+     - 60707
+     - 92.8
      - current, sensitivity, area
    * - 4.7
      - 100
-     - 64 x 4 um, nfet x8 at L 0.3 um
-     - 5.17 (fs 125)
-     - 4.75 (fs 125)
-     - 1.42
-     - 157.4 (ff 125)
-     - 47211
-     - 95.9
+     - 96 x 4 um, nfet x8 at L 0.5 um
+     - 4.94 (fs 125)
+     - 4.66 (fs 125)
+     - 1.40
+     - 169.5 (fs 125)
+     - 51546
+     - 93.2
      - current, sensitivity, area
    * - 5.6
      - 100
      - 64 x 4 um, nfet x4 at L 0.5 um
-     - 4.72 (fs 125)
-     - 4.23 (fs 125)
-     - 1.27
-     - 139.8 (ff 125)
-     - 39434
-     - 86.8
+     - 4.60 (fs 125)
+     - 4.14 (fs 125)
+     - 1.24
+     - 143.3 (ff 125)
+     - 39722
+     - 85.0
      - sensitivity
    * - 6.8
      - 100
      - 96 x 4 um, nfet x8 at L 0.3 um
-     - 4.18 (fs 125)
-     - 3.75 (fs 125)
-     - 1.13
-     - 119.2 (fs 125)
-     - 40305
-     - 87.7
+     - 4.23 (fs 125)
+     - 3.72 (fs 125)
+     - 1.12
+     - 120.5 (fs 125)
+     - 40450
+     - 86.1
      - sensitivity, area
    * - 8.2
      - 100
      - 128 x 4 um, nfet x8 at L 0.3 um
-     - 3.46 (fs 125)
-     - 3.38 (fs 125)
-     - 1.01
-     - 110.1 (fs 125)
-     - 40741
-     - 92.6
+     - 3.33 (fs 125)
+     - 3.28 (fs 125)
+     - 0.98
+     - 116.7 (fs 125)
+     - 40877
+     - 91.2
      - sensitivity, area
    * - 10.0
      - 100
-     - 128 x 4 um, nfet x8 at L 0.5 um
-     - 3.34 (fs 125)
-     - 3.14 (fs 125)
-     - 0.94
-     - 101.2 (fs 125)
-     - 40309
-     - 83.3
-     - sensitivity, area
+     - 128 x 4 um, nfet x8 at L 0.3 um
+     - 2.98 (fs 125)
+     - 2.94 (fs 125)
+     - 0.88
+     - 101.5 (fs 125)
+     - 38234
+     - 82.2
+     - sensitivity
    * - 12.0
      - 100
-     - 128 x 4 um, nfet x8 at L 0.5 um
-     - 3.07 (fs 125)
-     - 2.83 (fs 125)
-     - 0.85
-     - 91.3 (fs 125)
-     - 38262
-     - 95.5
+     - 96 x 4 um, nfet x8 at L 0.5 um
+     - 3.05 (fs 125)
+     - 2.85 (fs 125)
+     - 0.86
+     - 84.5 (fs 125)
+     - 34416
+     - 93.8
      - sensitivity
 
-The engine chose 5.6 nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio at half a bank step. It misses the sensitivity row, which stays on the pending list with these figures. The worst ratio is 4.72 at fs 125 with the chosen code's offset and 4.23 at fs 125 at half a bank step. The largest average current is 139.8 uA at ff 125, and the area is 39434 um2.
+The engine chose 5.6 nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio at half a bank step. It misses the sensitivity row, which stays on the pending list with these figures. The worst ratio is 4.60 at fs 125 with the chosen code's offset and 4.14 at fs 125 at half a bank step. The largest average current is 143.3 uA at ff 125, and the area is 39722 um2.
 
 .. list-table:: Sizes at 5.6 nH
    :header-rows: 1
@@ -535,18 +540,18 @@ The engine chose 5.6 nH, the inductance that meets the most rows other than the 
      - 512 fingers of 2 um a device
    * - mirror unit
      - 2.00 uA at tt, 27 C
-     - w 2 um, L 1 um
+     - w 2 um, L 1 um, switch L 0.15 um
    * - SA base leg
-     - 62 units
+     - 65 units
      - enabled by QUENCH
    * - TRIM LSB
-     - 8 units
+     - 9 units
      - bits of 1, 2, 4 and 8 LSB
    * - TRIM step
-     - 12.2 % of the least critical current
+     - 13.0 % of the least critical current
      - 6 bits would hold a 5 % step
    * - SR leg
-     - 104 units
+     - 106 units
      - enabled by REGEN for the last 100 ns
    * - bank unit
      - MIM 21.25 x 21.25 um, switch 64 um
@@ -564,7 +569,9 @@ The engine chose 5.6 nH, the inductance that meets the most rows other than the 
      - 8 um each
      - pfet, L 0.35 um
 
-The 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 12.2 % of the least critical current. A step of 5 % would need 6 bits, which changes the port list. The block counts 129 devices after merging, against a budget of about 120.
+Every G0 carries a loop-resistance allowance of 20 mohm in series with the tank capacitance, which adds 99.2 uS at 5.6 nH (5.6 % of Gp). The tiler must hold the resistance of the tank straps, contacts and capacitor plates, summed around the loop from TANKP through the fixed array and back to TANKN, within that allowance. The bank's own switches are not part of it, because their loss is in the bank unit's figures.
+
+The 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 13.0 % of the least critical current. A step of 5 % would need 6 bits, which changes the port list. The block counts 156 devices after merging, against a budget of about 120.
 
 The quad is picked by the rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within 30 mV of the closest tail, within the current and area rows" from 144 candidates (nfet length, nfet over pfet width, pfet fingers). Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give.
 
@@ -583,170 +590,294 @@ The quad is picked by the rule "no quad keeps the tail in saturation at every po
      - best pfet fingers alone
      - gain over the fixed quad
    * - tt, -40 C
-     - 11.02
-     - 11.62
-     - 2.13
-     - 0.228
-     - 0.159
+     - 10.96
+     - 11.56
+     - 2.14
+     - 0.223
+     - 0.155
      - 0.299
      - 11.0
-     - 2.10
+     - 2.22
      - 192 (0.3 um, x1)
      - 1.08
    * - tt, 27 C
-     - 9.15
-     - 9.59
-     - 2.11
-     - 0.364
-     - 0.296
-     - 0.311
+     - 9.11
+     - 9.54
+     - 2.12
+     - 0.357
+     - 0.291
+     - 0.297
      - 13.0
-     - 2.24
+     - 2.39
      - 192 (0.3 um, x1)
      - 1.09
    * - tt, 125 C
-     - 6.92
-     - 7.50
-     - 2.14
-     - 0.525
-     - 0.463
-     - 0.302
+     - 6.87
+     - 7.46
+     - 2.15
+     - 0.521
+     - 0.460
+     - 0.248
      - 16.5
-     - 2.56
+     - 2.66
      - 96 (0.3 um, x4)
      - 1.04
    * - ss, -40 C
-     - 11.09
-     - 11.74
-     - 2.12
-     - 0.126
-     - 0.067
+     - 11.05
+     - 11.69
+     - 2.13
+     - 0.120
+     - 0.063
      - 0.280
      - 6.2
-     - 1.97
+     - 2.09
      - 192 (0.3 um, x1)
      - 1.08
    * - ss, 27 C
-     - 9.25
-     - 9.73
+     - 9.24
+     - 9.68
      - 2.10
-     - 0.260
-     - 0.203
-     - 0.294
+     - 0.258
+     - 0.201
+     - 0.289
      - 6.4
-     - 2.13
+     - 2.20
      - 192 (0.3 um, x1)
      - 1.09
    * - ss, 125 C
-     - 7.31
-     - 7.69
+     - 7.30
+     - 7.65
      - 2.11
-     - 0.437
-     - 0.381
-     - 0.298
+     - 0.433
+     - 0.377
+     - 0.256
      - 6.9
-     - 2.28
+     - 2.39
      - 192 (0.3 um, x1)
      - 1.08
    * - ff, -40 C
-     - 10.95
-     - 11.53
-     - 2.14
-     - 0.335
-     - 0.253
-     - 0.321
+     - 10.88
+     - 11.47
+     - 2.15
+     - 0.331
+     - 0.250
+     - 0.318
      - 11.2
-     - 2.12
+     - 2.23
      - 192 (0.3 um, x1)
-     - 1.07
+     - 1.08
    * - ff, 27 C
-     - 8.96
-     - 9.47
-     - 2.13
-     - 0.464
-     - 0.386
-     - 0.324
+     - 8.91
+     - 9.41
+     - 2.14
+     - 0.458
+     - 0.382
+     - 0.292
      - 14.3
-     - 2.33
+     - 2.46
      - 192 (0.3 um, x1)
      - 1.07
    * - ff, 125 C
      - 5.96
-     - 7.26
+     - 7.22
      - 2.21
-     - 0.598
-     - 0.533
-     - 0.301
+     - 0.595
+     - 0.530
+     - 0.242
      - 19.6
-     - 2.89
+     - 2.99
      - 48 (0.3 um, x8)
-     - 1.06
+     - 1.05
    * - sf, -40 C
-     - 11.17
-     - 11.74
-     - 2.12
-     - 0.139
-     - 0.072
-     - 0.347
+     - 11.11
+     - 11.68
+     - 2.13
+     - 0.135
+     - 0.069
+     - 0.336
      - 11.4
-     - 2.05
+     - 2.17
      - 192 (0.3 um, x1)
      - 1.08
    * - sf, 27 C
-     - 9.32
-     - 9.71
+     - 9.27
+     - 9.66
      - 2.11
      - 0.269
-     - 0.206
-     - 0.342
+     - 0.205
+     - 0.291
      - 14.7
-     - 2.30
+     - 2.36
+     - 192 (0.3 um, x1)
+     - 1.10
+   * - sf, 125 C
+     - 7.33
+     - 7.61
+     - 2.13
+     - 0.440
+     - 0.379
+     - 0.232
+     - 20.3
+     - 2.67
      - 192 (0.3 um, x1)
      - 1.09
-   * - sf, 125 C
-     - 7.37
-     - 7.66
-     - 2.11
-     - 0.449
-     - 0.386
-     - 0.313
-     - 20.3
-     - 2.49
-     - 192 (0.3 um, x1)
-     - 1.08
    * - fs, -40 C
-     - 10.85
-     - 11.48
-     - 2.15
-     - 0.320
-     - 0.250
-     - 0.253
+     - 10.78
+     - 11.41
+     - 2.16
+     - 0.315
+     - 0.246
+     - 0.255
      - 8.1
-     - 2.11
+     - 2.23
      - 192 (0.3 um, x1)
      - 1.08
    * - fs, 27 C
-     - 8.73
-     - 9.43
-     - 2.13
-     - 0.452
-     - 0.383
-     - 0.270
+     - 8.69
+     - 9.37
+     - 2.14
+     - 0.445
+     - 0.378
+     - 0.269
      - 7.9
-     - 2.22
+     - 2.36
      - 96 (0.3 um, x4)
-     - 1.05
+     - 1.06
    * - fs, 125 C
-     - 5.12
-     - 7.15
-     - 2.24
-     - 0.568
-     - 0.512
-     - 0.278
+     - 5.14
+     - 7.10
+     - 2.25
+     - 0.564
+     - 0.508
+     - 0.257
      - 5.8
-     - 2.79
-     - 24 (0.3 um, x8)
-     - 1.19
+     - 2.92
+     - 32 (0.3 um, x8)
+     - 1.17
+
+.. list-table:: Tail margin over the drawn mirror unit's headroom
+   :header-rows: 1
+
+   * - point
+     - at the SA current (mV)
+     - at the SR current (mV)
+   * - tt, -40 C
+     - -76
+     - -143
+   * - tt, 27 C
+     - 60
+     - -6
+   * - tt, 125 C
+     - 273
+     - 211
+   * - ss, -40 C
+     - -160
+     - -217
+   * - ss, 27 C
+     - -31
+     - -88
+   * - ss, 125 C
+     - 176
+     - 121
+   * - ff, -40 C
+     - 13
+     - -68
+   * - ff, 27 C
+     - 165
+     - 89
+   * - ff, 125 C
+     - 353
+     - 288
+   * - sf, -40 C
+     - -201
+     - -267
+   * - sf, 27 C
+     - -22
+     - -86
+   * - sf, 125 C
+     - 208
+     - 147
+   * - fs, -40 C
+     - 60
+     - -9
+   * - fs, 27 C
+     - 176
+     - 109
+   * - fs, 125 C
+     - 307
+     - 251
+
+The engine then sizes the design at 5.6 nH again with each mirror-unit candidate and picks the unit by the rule "no unit within the area row keeps the tail 20 mV above its headroom at every point, so the largest worst margin within the area row". The headroom of a unit is the drain voltage at which it carries 95 % of the current it carries at the reference unit's own drain voltage (VDS = VG), from the sweeps of sizing/bias.tcl. Below the knee, the lvt device's output conductance still costs several per cent for each 0.1 V, so a longer unit holds its current better than a wider one.
+
+.. list-table:: Mirror-unit candidates, chosen: w2, l1
+   :header-rows: 1
+
+   * - unit
+     - cell (um)
+     - largest headroom (V)
+     - area (um2)
+     - least SA margin (mV)
+     - least SR margin (mV)
+   * - w 2 um, L 0.5 um
+     - 1.45 x 3.10
+     - 0.356
+     - 40825
+     - -204 at sf, -40 C
+     - -266 at sf, -40 C
+   * - w 4 um, L 0.5 um
+     - 1.45 x 5.11
+     - 0.378
+     - 40326
+     - -239 at sf, -40 C
+     - -304 at sf, -40 C
+   * - w 2 um, L 1 um
+     - 1.95 x 3.10
+     - 0.336
+     - 39722
+     - -201 at sf, -40 C
+     - -267 at sf, -40 C
+   * - w 4 um, L 1 um
+     - 1.95 x 5.11
+     - 0.353
+     - 40872
+     - -242 at sf, -40 C
+     - -312 at sf, -40 C
+   * - w 8 um, L 1 um
+     - 1.95 x 9.11
+     - 0.352
+     - 45394
+     - -247 at ss, -40 C
+     - -302 at ss, -40 C
+   * - w 2 um, L 2 um
+     - 2.95 x 3.10
+     - 0.225
+     - 40841
+     - -94 at sf, -40 C
+     - -158 at sf, -40 C
+   * - w 4 um, L 2 um
+     - 2.95 x 5.11
+     - 0.240
+     - 42309
+     - -175 at ss, -40 C
+     - -243 at sf, -40 C
+   * - w 8 um, L 2 um
+     - 2.95 x 9.11
+     - 0.292
+     - 49395
+     - -187 at ss, -40 C
+     - -243 at ss, -40 C
+   * - w 4 um, L 4 um
+     - 4.95 x 5.11
+     - 0.188
+     - 49789
+     - -25 at ss, -40 C
+     - -78 at ss, -40 C
+   * - w 8 um, L 4 um
+     - 4.95 x 9.11
+     - 0.151
+     - 57396
+     - -36 at ss, -40 C
+     - -92 at ss, -40 C
 
 .. list-table:: Predictions at each point
    :header-rows: 1
@@ -769,262 +900,262 @@ The quad is picked by the rule "no quad keeps the tail in saturation at every po
      - release (ns)
      - frequency error (%)
    * - tt, -40 C
-     - 177.3
+     - 187.5
      - 2
-     - 4.8
-     - 11.6
-     - 127.0
-     - 80.8
-     - 7
-     - -0.45
-     - 1.64
-     - 8.72 / 6.90
-     - 14.58
-     - 2.62 / 2.07
-     - 23.5
-     - 80.1
-     - 69.5
-     - 0.331
-   * - tt, 27 C
-     - 217.4
-     - 5
-     - 6.1
+     - 4.2
      - 12
-     - 168.0
-     - 91.4
+     - 125.1
+     - 80.4
      - 7
-     - -0.28
+     - -0.47
      - 1.64
-     - 7.70 / 5.89
-     - 11.41
-     - 2.31 / 1.77
-     - 9.7
-     - 88.7
-     - 73.9
-     - 0.263
+     - 8.46 / 6.71
+     - 14.18
+     - 2.54 / 2.01
+     - 25.3
+     - 83.8
+     - 68.3
+     - 0.332
+   * - tt, 27 C
+     - 229.3
+     - 5
+     - 4.0
+     - 11.5
+     - 161.7
+     - 91.0
+     - 7
+     - -0.32
+     - 1.64
+     - 7.41 / 5.70
+     - 11.04
+     - 2.22 / 1.71
+     - 11.4
+     - 93.9
+     - 72.6
+     - 0.267
    * - tt, 125 C
-     - 296.8
-     - 11
-     - 1.4
-     - 9.9
-     - 212.0
-     - 105.4
+     - 313.4
+     - 10
+     - 3.5
+     - 11.3
+     - 216.4
+     - 104.8
      - 7
      - -0.50
      - 1.63
-     - 6.23 / 4.76
-     - 8.18
-     - 1.87 / 1.43
-     - 6.4
-     - 114.8
-     - 78.5
-     - 0.272
+     - 6.14 / 4.68
+     - 7.83
+     - 1.84 / 1.40
+     - 5.8
+     - 118.2
+     - 77.0
+     - 0.270
    * - ss, -40 C
-     - 168.6
+     - 178.2
      - 4
-     - 7.2
-     - 13.8
-     - 166.4
-     - 90.8
+     - 5.6
+     - 14
+     - 161.7
+     - 90.2
      - 1
-     - -1.17
+     - -1.19
      - 1.84
-     - 8.18 / 6.62
-     - 15.37
-     - 2.46 / 1.99
-     - 9.8
-     - 69.6
-     - 77.3
+     - 7.88 / 6.43
+     - 14.98
+     - 2.37 / 1.93
+     - 10.9
+     - 73.4
+     - 75.8
      - 0.431
    * - ss, 27 C
-     - 202.6
-     - 8
-     - 2.5
-     - 10.4
-     - 199.7
-     - 101.9
+     - 213.6
+     - 7
+     - 6.1
+     - 13.1
+     - 208.0
+     - 101.0
      - 1
-     - -1.02
+     - -0.99
      - 1.84
-     - 7.21 / 5.54
-     - 12.18
-     - 2.16 / 1.66
-     - 7.2
-     - 80.6
-     - 82.2
-     - 0.412
+     - 7.18 / 5.47
+     - 11.83
+     - 2.15 / 1.64
+     - 5.9
+     - 81.8
+     - 80.5
+     - 0.406
    * - ss, 125 C
-     - 257.4
-     - 13
-     - 0.6
-     - 9.3
-     - 251.1
-     - 115.3
+     - 271.4
+     - 12
+     - 1.8
+     - 10.3
+     - 253.2
+     - 114.6
      - 1
      - -1.08
      - 1.84
-     - 6.01 / 4.59
-     - 9.23
-     - 1.80 / 1.38
-     - 4.8
-     - 98.0
-     - 86.8
-     - 0.402
+     - 5.88 / 4.49
+     - 8.90
+     - 1.76 / 1.35
+     - 4.6
+     - 101.5
+     - 85.0
+     - 0.400
    * - ff, -40 C
-     - 178.8
+     - 189.1
      - 0
-     - 5.1
-     - 10.6
-     - 101.8
-     - 72.5
+     - 5.9
+     - 11.5
+     - 101.2
+     - 72.1
      - 14
-     - 1.08
+     - 1.07
      - 1.45
-     - 7.85 / 7.22
-     - 14.03
-     - 2.36 / 2.17
-     - 56.0
-     - 88.3
-     - 63.8
+     - 7.68 / 7.05
+     - 13.61
+     - 2.30 / 2.11
+     - 56.2
+     - 91.3
+     - 62.7
      - 0.002
    * - ff, 27 C
-     - 224.6
+     - 237.1
      - 3
-     - 4.1
-     - 10.4
-     - 133.9
-     - 83.1
+     - 2.8
+     - 10.3
+     - 131.4
+     - 82.8
      - 14
-     - 1.17
+     - 1.13
      - 1.45
-     - 6.58 / 6.11
-     - 10.85
-     - 1.97 / 1.83
-     - 20.0
-     - 99.2
-     - 68.5
-     - 0.061
+     - 6.43 / 5.93
+     - 10.47
+     - 1.93 / 1.78
+     - 22.1
+     - 104.2
+     - 67.3
+     - 0.057
    * - ff, 125 C
-     - 354.8
-     - 10
-     - 1.0
-     - 9.63
-     - 176.3
-     - 96.5
+     - 371.5
+     - 9
+     - 2.8
+     - 11
+     - 179.1
+     - 95.9
      - 14
      - 0.65
      - 1.45
-     - 5.69 / 4.77
-     - 6.81
-     - 1.71 / 1.43
-     - 9.8
-     - 139.8
-     - 73.2
-     - 0.011
+     - 5.61 / 4.71
+     - 6.44
+     - 1.68 / 1.41
+     - 8.9
+     - 143.3
+     - 71.9
+     - 0.013
    * - sf, -40 C
-     - 175.6
+     - 185.5
      - 2
-     - 7.7
-     - 14.5
-     - 132.2
-     - 81.2
+     - 7.0
+     - 14.9
+     - 130.5
+     - 80.9
      - 14
-     - 1.25
+     - 1.22
      - 1.46
-     - 7.80 / 7.39
-     - 14.86
-     - 2.34 / 2.22
-     - 18.9
-     - 76.9
-     - 79.0
-     - 0.100
+     - 7.63 / 7.19
+     - 14.46
+     - 2.29 / 2.16
+     - 20.1
+     - 80.4
+     - 77.4
+     - 0.099
    * - sf, 27 C
-     - 216.9
-     - 6
-     - 0.8
-     - 10.3
-     - 158.8
-     - 91.8
+     - 228.5
+     - 5
+     - 5.9
+     - 13.4
+     - 165.8
+     - 90.9
      - 14
-     - 1.36
+     - 1.40
      - 1.46
-     - 6.30 / 6.13
-     - 11.55
-     - 1.89 / 1.84
-     - 13.1
-     - 91.2
-     - 80.7
-     - 0.160
+     - 6.20 / 6.09
+     - 11.19
+     - 1.86 / 1.83
+     - 10.1
+     - 91.6
+     - 79.1
+     - 0.166
    * - sf, 125 C
-     - 287.3
+     - 302.6
      - 10
-     - 5.3
-     - 12.5
-     - 217.0
+     - 1.9
+     - 11.2
+     - 205.3
      - 103.4
      - 14
-     - 1.33
+     - 1.27
      - 1.46
-     - 5.37 / 5.16
-     - 8.40
-     - 1.61 / 1.55
-     - 5.5
-     - 108.0
-     - 82.5
-     - 0.176
+     - 5.26 / 4.97
+     - 8.06
+     - 1.58 / 1.49
+     - 6.8
+     - 115.8
+     - 80.8
+     - 0.168
    * - fs, -40 C
-     - 175.4
+     - 185.7
      - 2
-     - 2.9
-     - 9.77
-     - 128.1
-     - 81.8
+     - 2.4
+     - 10.1
+     - 126.0
+     - 81.3
      - 1
-     - -1.41
+     - -1.44
      - 1.83
-     - 7.36 / 6.42
-     - 14.44
-     - 2.21 / 1.93
-     - 24.2
-     - 81.0
-     - 63.6
+     - 7.11 / 6.25
+     - 14.04
+     - 2.13 / 1.87
+     - 25.9
+     - 84.7
+     - 62.6
      - 0.315
    * - fs, 27 C
-     - 217.7
+     - 230.1
      - 5
-     - 5.3
-     - 10.6
-     - 171.8
-     - 92.9
+     - 3.4
+     - 10.3
+     - 165.9
+     - 92.5
      - 1
-     - -1.31
+     - -1.35
      - 1.83
-     - 6.57 / 5.49
-     - 11.29
-     - 1.97 / 1.65
-     - 9.4
-     - 89.7
-     - 69.5
-     - 0.377
+     - 6.28 / 5.31
+     - 10.92
+     - 1.88 / 1.59
+     - 10.8
+     - 95.0
+     - 68.3
+     - 0.374
    * - fs, 125 C
-     - 366.3
-     - 13
-     - 4.2
-     - 10.2
-     - 223.7
-     - 105.4
+     - 384.2
+     - 12
+     - 4.8
+     - 11
+     - 223.3
+     - 104.8
      - 0
-     - 1.55
+     - 1.56
      - 1.82
-     - 4.72 / 4.23
-     - 6.88
-     - 1.41 / 1.27
-     - 5.3
-     - 134.6
-     - 77.0
-     - 0.270
+     - 4.60 / 4.14
+     - 6.52
+     - 1.38 / 1.24
+     - 5.2
+     - 139.5
+     - 75.5
+     - 0.273
 
-The SR leg is the largest that keeps the ON envelope of a 100 uV input below 50 mV at every point, where the quad's large-signal Gm has fallen by about 10 %, but never less than takes Gm 10 % above G0. Taken as linear, the envelope at the end of the on-time runs from 4.8 mV to 56.0 mV, because the SR leg is fixed while Gm/I moves with the corner. At 1 of the 15 points (ff, -40 C) it passes 50 mV, so the ratio there is a figure of the linear model.
+The SR leg is the largest that keeps the ON envelope of a 100 uV input below 50 mV at every point, where the quad's large-signal Gm has fallen by about 10 %, but never less than takes Gm 10 % above G0. Taken as linear, the envelope at the end of the on-time runs from 4.6 mV to 56.2 mV, because the SR leg is fixed while Gm/I moves with the corner. At 1 of the 15 points (ff, -40 C) it passes 50 mV, so the ratio there is a figure of the linear model.
 
 The rise times run from 1 to 100 mV, under the SR step and under a slope from the SA to the SR Gm over the SR time starting from a least envelope of 0.1 mV. The bank code is the one whose SA-state resonance is closest to 403.5 MHz, and the frequency error is the free-running one at the SR current.
 
@@ -1036,68 +1167,68 @@ The rise times run from 1 to 100 mV, under the SR step and under a slope from th
      - free-running (MHz)
      - shift (%)
    * - 0
-     - 427.98
-     - 427.05
-     - 0.22
+     - 427.93
+     - 427.03
+     - 0.21
    * - 1
-     - 424.16
-     - 423.25
-     - 0.22
+     - 424.12
+     - 423.24
+     - 0.21
    * - 2
-     - 420.45
-     - 419.56
-     - 0.21
+     - 420.40
+     - 419.54
+     - 0.20
    * - 3
-     - 416.83
-     - 415.96
-     - 0.21
+     - 416.78
+     - 415.94
+     - 0.20
    * - 4
-     - 413.30
-     - 412.45
+     - 413.25
+     - 412.44
      - 0.20
    * - 5
-     - 409.85
-     - 409.03
-     - 0.20
+     - 409.81
+     - 409.02
+     - 0.19
    * - 6
-     - 406.50
-     - 405.70
-     - 0.20
+     - 406.46
+     - 405.68
+     - 0.19
    * - 7
-     - 403.22
-     - 402.44
+     - 403.18
+     - 402.42
      - 0.19
    * - 8
-     - 400.02
-     - 399.26
+     - 399.98
+     - 399.24
      - 0.19
    * - 9
-     - 396.90
-     - 396.15
-     - 0.19
+     - 396.86
+     - 396.14
+     - 0.18
    * - 10
-     - 393.85
-     - 393.12
-     - 0.19
+     - 393.81
+     - 393.11
+     - 0.18
    * - 11
-     - 390.87
-     - 390.15
+     - 390.83
+     - 390.14
      - 0.18
    * - 12
-     - 387.95
-     - 387.25
-     - 0.18
+     - 387.92
+     - 387.24
+     - 0.17
    * - 13
-     - 385.10
-     - 384.42
-     - 0.18
+     - 385.06
+     - 384.41
+     - 0.17
    * - 14
-     - 382.31
-     - 381.64
+     - 382.28
+     - 381.63
      - 0.17
    * - 15
-     - 379.58
-     - 378.93
+     - 379.55
+     - 378.92
      - 0.17
 
 .. list-table:: Current and common mode at each point
@@ -1116,130 +1247,130 @@ The rise times run from 1 to 100 mV, under the SR step and under a slope from th
      - kick of a 0.1 % mismatch (uV)
      - side-switch leakage (uA)
    * - tt, -40 C
-     - 50.6
-     - 22.5
+     - 53.9
+     - 22.9
      - 6.9
-     - 80.1
+     - 83.8
      - 0.44
-     - 0.99
-     - 11.7
-     - 5.9
-     - 2.9
-     - 2.40
+     - 1.02
+     - 11.9
+     - 5.7
+     - 2.8
+     - 2.55
      - 0.00
    * - tt, 27 C
-     - 61.3
-     - 20.8
+     - 66.1
+     - 21.2
      - 6.6
-     - 88.7
-     - 0.33
-     - 0.67
-     - 8.8
-     - 3.3
+     - 93.9
+     - 0.34
+     - 0.70
+     - 8.9
+     - 3.2
      - 1.6
-     - 2.90
+     - 3.13
      - 0.00
    * - tt, 125 C
-     - 87.8
-     - 20.3
+     - 90.7
+     - 20.7
      - 6.8
-     - 114.8
-     - 0.20
-     - 0.41
-     - 5.4
+     - 118.2
+     - 0.21
+     - 0.42
+     - 5.5
      - 1.4
      - 0.7
-     - 4.16
+     - 4.29
      - 0.20
    * - ss, -40 C
-     - 47.0
-     - 17.3
+     - 50.4
+     - 17.6
      - 5.3
-     - 69.6
+     - 73.4
      - 0.54
-     - 1.49
-     - 16.2
-     - 9.6
-     - 4.8
-     - 2.22
+     - 1.55
+     - 16.3
+     - 9.2
+     - 4.6
+     - 2.39
      - 0.00
    * - ss, 27 C
-     - 59.2
-     - 16.3
+     - 60.2
+     - 16.6
      - 5.1
-     - 80.6
+     - 81.8
      - 0.43
-     - 1.05
+     - 1.06
      - 12.8
      - 5.3
      - 2.7
-     - 2.81
+     - 2.85
      - 0.00
    * - ss, 125 C
-     - 76.7
-     - 16.0
+     - 80.0
+     - 16.3
      - 5.2
-     - 98.0
-     - 0.28
-     - 0.65
-     - 8.4
+     - 101.5
+     - 0.29
+     - 0.66
+     - 8.5
      - 2.5
-     - 1.3
-     - 3.63
+     - 1.2
+     - 3.79
      - 0.04
    * - ff, -40 C
-     - 50.9
-     - 28.5
+     - 53.4
+     - 29.0
      - 8.9
-     - 88.3
-     - 0.34
-     - 0.58
-     - 8.0
+     - 91.3
+     - 0.35
+     - 0.60
+     - 8.1
      - 3.4
      - 1.7
-     - 2.41
+     - 2.53
      - 0.00
    * - ff, 27 C
-     - 64.6
-     - 26.1
+     - 69.1
+     - 26.6
      - 8.5
-     - 99.2
-     - 0.24
-     - 0.41
-     - 5.6
+     - 104.2
+     - 0.25
+     - 0.43
+     - 5.7
      - 1.9
-     - 1.0
-     - 3.06
+     - 0.9
+     - 3.27
      - 0.03
    * - ff, 125 C
-     - 105.4
-     - 25.7
+     - 108.3
+     - 26.2
      - 8.7
-     - 139.8
+     - 143.3
      - 0.14
-     - 0.25
-     - 3.2
+     - 0.26
+     - 3.3
      - 0.7
      - 0.4
-     - 4.51
+     - 4.60
      - 1.06
    * - sf, -40 C
-     - 48.6
-     - 21.6
+     - 51.7
+     - 22.0
      - 6.7
-     - 76.9
-     - 0.58
-     - 1.41
-     - 13.9
-     - 8.7
-     - 4.3
-     - 2.30
+     - 80.4
+     - 0.59
+     - 1.45
+     - 14.0
+     - 8.4
+     - 4.2
+     - 2.45
      - 0.00
    * - sf, 27 C
      - 64.5
-     - 20.3
+     - 20.7
      - 6.3
-     - 91.2
+     - 91.6
      - 0.48
      - 0.99
      - 11.2
@@ -1248,52 +1379,52 @@ The rise times run from 1 to 100 mV, under the SR step and under a slope from th
      - 3.06
      - 0.00
    * - sf, 125 C
-     - 81.6
-     - 19.9
+     - 89.1
+     - 20.3
      - 6.4
-     - 108.0
-     - 0.33
-     - 0.60
-     - 7.7
-     - 2.2
+     - 115.8
+     - 0.34
+     - 0.62
+     - 7.9
+     - 2.1
      - 1.1
-     - 3.86
+     - 4.22
      - 0.01
    * - fs, -40 C
-     - 51.1
-     - 22.7
+     - 54.4
+     - 23.1
      - 7.2
-     - 81.0
+     - 84.7
      - 0.30
-     - 0.63
-     - 8.8
-     - 3.7
-     - 1.9
-     - 2.42
+     - 0.65
+     - 8.9
+     - 3.6
+     - 1.8
+     - 2.57
      - 0.00
    * - fs, 27 C
-     - 61.8
-     - 21.0
+     - 66.7
+     - 21.4
      - 6.9
-     - 89.7
-     - 0.19
-     - 0.43
-     - 5.7
-     - 2.1
+     - 95.0
+     - 0.20
+     - 0.45
+     - 5.9
+     - 2.0
      - 1.0
-     - 2.93
+     - 3.16
      - 0.08
    * - fs, 125 C
-     - 105.2
-     - 22.0
+     - 109.7
+     - 22.4
      - 7.4
-     - 134.6
+     - 139.5
      - 0.11
      - 0.25
-     - 3.2
+     - 3.3
      - 0.7
      - 0.3
-     - 4.41
+     - 4.56
      - 2.16
 
 The charge at QUENCH rise comes back from VDD when the quench-off switches pull the tank up again, so it is part of the SA charge and the average does not count it twice. With the bank's holds gated by QUENCH the capacitors keep their charge, and only the quad and the switches are charged. Stiff holds with the whole bank on would add the bank's MIM, as the column shows.
@@ -1306,28 +1437,31 @@ The charge at QUENCH rise comes back from VDD when the quench-off switches pull 
      - devices after merging
    * - quad
      - 4153
-     - 12
+     - 6
    * - bank
      - 18552
      - 52
    * - fixed
-     - 5694
-     - 2
+     - 5703
+     - 4
    * - mirror
-     - 1738
-     - 14
+     - 1859
+     - 15
    * - switches
      - 59
      - 3
    * - bias
      - 139
      - 46
+   * - logic
+     - 91
+     - 30
    * - routing
-     - 9100
+     - 9167
      - 
    * - total
-     - 39434
-     - 129
+     - 39722
+     - 156
 
 .. list-table:: Halved quad (fault gm_width_halved)
    :header-rows: 1
@@ -1339,92 +1473,92 @@ The charge at QUENCH rise comes back from VDD when the quench-off switches pull 
      - ratio, halved quad
      - sensitivity row
    * - tt, -40 C
-     - 193.3
+     - 204.9
      - 3
-     - 8.72
-     - 8.67
+     - 8.46
+     - 8.41
      - the row fails without the fault
    * - tt, 27 C
-     - 237.1
-     - 7
-     - 7.70
-     - 7.35
+     - 251.6
+     - 6
+     - 7.41
+     - 7.29
      - the row fails without the fault
    * - tt, 125 C
-     - 321.9
+     - 338.5
      - 12
-     - 6.23
-     - 6.33
+     - 6.14
+     - 6.05
      - the row fails without the fault
    * - ss, -40 C
-     - 182.6
+     - 194.1
      - 5
-     - 8.18
-     - 8.09
+     - 7.88
+     - 7.84
      - the row fails without the fault
    * - ss, 27 C
-     - 219.2
+     - 232.5
      - 9
-     - 7.21
-     - 7.01
+     - 7.18
+     - 6.73
      - the row fails without the fault
    * - ss, 125 C
-     - 278.9
+     - 296.0
      - 14
-     - 6.01
      - 5.88
+     - 5.61
      - the row fails without the fault
    * - ff, -40 C
-     - 195.6
+     - 207.1
      - 1
-     - 7.85
-     - 1.34
+     - 7.68
+     - 1.30
      - the row fails without the fault
    * - ff, 27 C
-     - 245.4
+     - 259.6
      - 4
-     - 6.58
-     - 1.13
+     - 6.43
+     - 1.10
      - the row fails without the fault
    * - ff, 125 C
-     - 364.5
+     - 383.8
      - 10
-     - 5.69
+     - 5.61
      - 0.86
      - the row fails without the fault
    * - sf, -40 C
-     - 190.5
+     - 202.3
      - 3
-     - 7.80
-     - 1.38
+     - 7.63
+     - 1.34
      - the row fails without the fault
    * - sf, 27 C
-     - 235.8
-     - 7
-     - 6.30
-     - 1.16
+     - 249.9
+     - 6
+     - 6.20
+     - 1.10
      - the row fails without the fault
    * - sf, 125 C
-     - 314.5
-     - 12
-     - 5.37
-     - 0.90
+     - 331.1
+     - 11
+     - 5.26
+     - 0.86
      - the row fails without the fault
    * - fs, -40 C
-     - 192.7
+     - 204.8
      - 3
-     - 7.36
-     - 7.36
+     - 7.11
+     - 7.16
      - the row fails without the fault
    * - fs, 27 C
-     - 236.6
+     - 251.8
      - 6
-     - 6.57
-     - 6.49
+     - 6.28
+     - 6.27
      - the row fails without the fault
    * - fs, 125 C
-     - 353.9
-     - 13
-     - 4.72
-     - 4.69
+     - 373.2
+     - 12
+     - 4.60
+     - 4.63
      - the row fails without the fault

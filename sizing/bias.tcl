@@ -16,7 +16,7 @@ namespace eval bias {
     variable enable 1.2
     variable drain 0.6
     variable sweep_step 0.01
-    variable sweep_stop 0.65
+    variable sweep_stop 1.0
     variable fraction 0.95
 
     # reference search and checks
@@ -78,40 +78,6 @@ proc bias::slurp {path} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-# Read one wrdata file into a dict of columns, refusing a short or garbled one
-proc bias::read_data {path vectors {rows 0}} {
-    if {![file isfile $path]} {
-        error "ngspice wrote no $path"
-    }
-    set lines [split [string trim [slurp $path]] \n]
-    set header [lindex $lines 0]
-    if {![string is list $header] || [lrange $header 1 end] ne $vectors} {
-        error "$path: the header does not list the deck's vectors"
-    }
-    set columns [dict create]
-    foreach name [concat scale $vectors] {
-        dict set columns $name {}
-    }
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {![string is list $line] || [llength $line] != [llength $vectors] + 1} {
-            error "$path line $number: [llength $line] fields, expected [expr {[llength $vectors] + 1}]"
-        }
-        foreach name [concat scale $vectors] value $line {
-            if {![string is double -strict $value]} {
-                error "$path line $number: '$value' is not a number"
-            }
-            dict lappend columns $name $value
-        }
-    }
-    set count [expr {[llength $lines] - 1}]
-    if {$count < 1 || ($rows > 0 && $count != $rows)} {
-        error "$path holds $count rows, expected [expr {$rows > 0 ? $rows : {at least one}}]"
-    }
-    return $columns
 }
 
 # Return the header lines that every deck starts with
@@ -241,7 +207,7 @@ proc bias::mirror_read {name currents temps folder} {
     foreach temp $temps {
         foreach current $currents {
             set where "mirror at $name, $temp C, [format %.3g [expr {$current * 1e6}]] uA"
-            set columns [read_data [file join $folder mirror_${name}_${temp}_$current.txt] {v(g) i(vo)} $rows]
+            set columns [kit::read_data [file join $folder mirror_${name}_${temp}_$current.txt] {v(g) i(vo)} $rows]
             set drains [dict get $columns scale]
             set gates [dict get $columns v(g)]
             set outputs [dict get $columns i(vo)]
@@ -261,26 +227,39 @@ proc bias::mirror_read {name currents temps folder} {
             if {[lindex $outputs 0] >= $level} {
                 error "$where: the output unit carries [lindex $outputs 0] A at 0 V"
             }
-            set headroom ""
-            for {set point 1} {$point < [llength $drains]} {incr point} {
-                set high [lindex $outputs $point]
-                if {$high >= $level} {
-                    set low [lindex $outputs $point-1]
-                    set x0 [lindex $drains $point-1]
-                    set x1 [lindex $drains $point]
-                    set headroom [expr {$x0 + ($x1 - $x0) * ($level - $low) / ($high - $low)}]
-                    break
-                }
-            }
+            set headroom [crossing $drains $outputs $level]
             if {$headroom eq "" || $headroom > $drain} {
                 error "$where: the output unit never reaches [expr {$fraction * 100}] % of its current"
             }
             set conductance [expr {([at $drains $outputs [expr {$drain + $sweep_step}]]
                 - [at $drains $outputs [expr {$drain - $sweep_step}]]) / (2 * $sweep_step)}]
-            dict set results $temp $current [dict create vg $gate headroom $headroom gout $conductance iout $full]
+
+            # The knee is taken against the current at the reference unit's own drain voltage, where the copy
+            # is exact, so that the output conductance above the gate voltage does not move it.
+            set matched [at $drains $outputs $gate]
+            set knee [crossing $drains $outputs [expr {$fraction * $matched}]]
+            if {$knee eq "" || $knee > $gate} {
+                error "$where: the output unit never reaches [expr {$fraction * 100}] % of its current at VDS = VG"
+            }
+            dict set results $temp $current [dict create vg $gate headroom $headroom gout $conductance iout $full \
+                knee $knee imatch $matched]
         }
     }
     return $results
+}
+
+# Return the first drain voltage at which a rising output reaches a level, or nothing
+proc bias::crossing {drains outputs level} {
+    for {set point 1} {$point < [llength $drains]} {incr point} {
+        set high [lindex $outputs $point]
+        if {$high >= $level} {
+            set low [lindex $outputs $point-1]
+            set x0 [lindex $drains $point-1]
+            set x1 [lindex $drains $point]
+            return [expr {$x0 + ($x1 - $x0) * ($level - $low) / ($high - $low)}]
+        }
+    }
+    return ""
 }
 
 # Check a mirror result before it is stored or taken from the store
@@ -291,8 +270,8 @@ proc bias::mirror_check {currents temps results} {
                 error "the mirror results have no $temp C, $current A"
             }
             set values [dict get $results $temp $current]
-            check_numbers "mirror at $temp C, $current A" $values {vg headroom gout iout}
-            if {[dict get $values headroom] <= 0 || [dict get $values iout] <= 0} {
+            check_numbers "mirror at $temp C, $current A" $values {vg headroom gout iout knee imatch}
+            if {[dict get $values headroom] <= 0 || [dict get $values iout] <= 0 || [dict get $values knee] <= 0} {
                 error "the mirror result at $temp C, $current A is not physical"
             }
         }
@@ -468,7 +447,7 @@ proc bias::search_read {run count folder} {
     for {set index 1} {$index <= $count} {incr index} {
         lappend vectors i(vref$index)
     }
-    set columns [read_data [file join $folder $run.txt] $vectors 1]
+    set columns [kit::read_data [file join $folder $run.txt] $vectors 1]
     return [lmap vector $vectors {dict get $columns $vector}]
 }
 
@@ -617,7 +596,7 @@ proc bias::reference_read {name sizes temps folder} {
         set where "reference at $name, $temp C"
 
         # Operating point with PD low
-        set op [read_data [file join $folder reference_${name}_op_$temp.txt] $vectors 1]
+        set op [kit::read_data [file join $folder reference_${name}_op_$temp.txt] $vectors 1]
         set ivdd [expr {-[first $op i(vdd)]}]
         set iref [first $op i(vref)]
         if {$iref <= 0 || $ivdd <= 0} {
@@ -637,14 +616,14 @@ proc bias::reference_read {name sizes temps folder} {
         dict set core gm2 [expr {$k * [dict get $core gm2]}]
 
         # Operating point with PD high
-        set off [read_data [file join $folder reference_${name}_off_$temp.txt] {v(g) i(vdd)} 1]
+        set off [kit::read_data [file join $folder reference_${name}_off_$temp.txt] {v(g) i(vdd)} 1]
         set off_ivdd [expr {-[first $off i(vdd)]}]
         set off_vg [first $off v(g)]
         set off_ok [expr {$off_ivdd < $off_current && abs($off_vg) < $off_gate}]
 
         # Power-up: the last time the VDD current lies outside 1 % of its end value
         set rows [expr {round($stop / $step) + 1}]
-        set rise [read_data [file join $folder reference_${name}_rise_$temp.txt] {v(g) i(vdd)} $rows]
+        set rise [kit::read_data [file join $folder reference_${name}_rise_$temp.txt] {v(g) i(vdd)} $rows]
         set times [dict get $rise scale]
         set supply [lmap current [dict get $rise i(vdd)] {expr {-$current}}]
         set final [lindex $supply end]

@@ -113,6 +113,40 @@ proc kit::write_file {path text} {
     file rename -force $path.part $path
 }
 
+# Read one wrdata file into a dict of columns, refusing a short or garbled one
+proc kit::read_data {path vectors {rows 0}} {
+    if {![file isfile $path]} {
+        error "ngspice wrote no $path"
+    }
+    set lines [split [string trim [read_file $path "ngspice output"]] \n]
+    set header [lindex $lines 0]
+    if {![string is list $header] || [lrange $header 1 end] ne $vectors} {
+        error "$path: the header does not list the deck's vectors"
+    }
+    set columns [dict create]
+    foreach name [concat scale $vectors] {
+        dict set columns $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {![string is list $line] || [llength $line] != [llength $vectors] + 1} {
+            error "$path line $number: [llength $line] fields, expected [expr {[llength $vectors] + 1}]"
+        }
+        foreach name [concat scale $vectors] value $line {
+            if {![string is double -strict $value]} {
+                error "$path line $number: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    set count [expr {[llength $lines] - 1}]
+    if {$count < 1 || ($rows > 0 && $count != $rows)} {
+        error "$path holds $count rows, expected [expr {$rows > 0 ? $rows : {at least one}}]"
+    }
+    return $columns
+}
+
 # Return the lines of every table of one kind in a limits file, each line as {number text}
 proc kit::limit_tables {limits kind} {
     set text [read_file $limits "limits file"]

@@ -37,6 +37,47 @@ case "bias mirror stored run" {
     }
 }
 
+# The knee is taken against the current at VDS = VG, so it lies below the gate
+case "bias mirror knee below the gate at the matched current" {
+    foreach current [list 5e-07 $bias_low $bias_high $bias_top] {
+        set values [dict get $bias_mirror 27 $current]
+        puts [format "      %5.1f uA per unit: knee %.3f V, gate %.3f V, %.4g A at VDS = VG" \
+            [expr {$current * 1e6}] [dict get $values knee] [dict get $values vg] [dict get $values imatch]]
+        if {[dict get $values knee] >= [dict get $values vg]} {
+            error "the knee [dict get $values knee] V lies above the gate [dict get $values vg] V at $current A"
+        }
+        if {abs([dict get $values imatch] / $current - 1) > 0.02} {
+            error "the unit copies [dict get $values imatch] A of $current A at VDS = VG"
+        }
+    }
+}
+
+# A saturated unit's knee rises with its current
+case bias_mirror_knee_rises {
+    set previous 0
+    foreach current [list 5e-07 $bias_low $bias_high $bias_top] {
+        set knee [dict get $bias_mirror 27 $current knee]
+        if {$knee <= $previous} {
+            error [format "the knee falls from %.3f V to %.3f V at %.1f uA" $previous $knee [expr {$current * 1e6}]]
+        }
+        set previous $knee
+    }
+}
+
+case "bias crossing of a level by hand" {
+    set drains {0 0.1 0.2 0.3}
+    set outputs {0 1.0 1.8 2.0}
+    foreach {level expected} {0.5 0.05 1.4 0.15 1.9 0.25 2.0 0.3} {
+        set found [bias::crossing $drains $outputs $level]
+        if {abs($found - $expected) > 1e-12} {
+            error "the level $level is crossed at $found V, by hand at $expected V"
+        }
+    }
+    if {[bias::crossing $drains $outputs 2.1] ne ""} {
+        error "a level above the sweep gave a crossing"
+    }
+}
+
 # Above about 7 uA the saturation voltage sets the headroom, so it falls with the current
 case "bias mirror headroom falls with the unit current above its least value" {
     foreach order [list [list $bias_high $bias_top] [list $bias_top $bias_high]] {

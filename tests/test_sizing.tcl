@@ -96,6 +96,88 @@ case "sizing quad pick, both orders" {
     }
 }
 
+# Return a mirror-unit trial for the unit pick tests
+proc sizing_unit {name worst area} {
+    return [dict create unit $name sa $worst sr $worst worst $worst area $area]
+}
+
+case "sizing mirror-unit pick, both orders and each limit" {
+    set limit [dict get $sro::limits area]
+    set small [sizing_unit small 0.021 [expr {0.90 * $limit}]]
+    set large [sizing_unit large 0.050 [expr {0.99 * $limit}]]
+    set short [sizing_unit short 0.019 [expr {0.80 * $limit}]]
+    set wide [sizing_unit wide 0.030 [expr {1.001 * $limit}]]
+    set worse [sizing_unit worse -0.2 [expr {0.70 * $limit}]]
+    set better [sizing_unit better -0.1 [expr {0.95 * $limit}]]
+    set wider [sizing_unit wider 0.030 [expr {1.2 * $limit}]]
+    set failed [dict create unit failed failure "no design"]
+    foreach {trials expected} [list \
+        [list $small $large] small [list $large $small] small \
+        [list $short $large] large [list $large $short] large \
+        [list $wide $small] small [list $small $wide] small \
+        [list $worse $better] better [list $better $worse] better \
+        [list $wide $wider] wide [list $wider $wide] wide \
+        [list $failed $short] short [list $short $failed] short] {
+        set picked [dict get [sro::pick_unit $trials] unit]
+        if {$picked ne $expected} {
+            error "picked $picked from [lmap item $trials {dict get $item unit}], expected $expected"
+        }
+    }
+    expect_error {sro::pick_unit [list $failed]} "no mirror unit gives a design"
+}
+
+case "sizing worst tail margins, both orders" {
+    foreach order {{a b} {b a}} {
+        set margins {}
+        foreach key $order {
+            dict set margins [list $key 27] [dict get {a {sa 0.05 sr -0.02} b {sa -0.01 sr 0.03}} $key]
+        }
+        set worst [sro::worst_margins $margins]
+        if {[dict get $worst sa] != -0.01 || [dict get $worst sa_at] ne {b 27}
+                || [dict get $worst sr] != -0.02 || [dict get $worst sr_at] ne {a 27}} {
+            error "in the order $order the worst margins are $worst"
+        }
+    }
+}
+
+case "sizing loop allowance by hand" {
+    set tank [theory::tank 5.6e-9 40 403.5e6]
+    set hand [expr {$sro::loop_resistance / (2 * acos(-1) * 403.5e6 * 5.6e-9) ** 2}]
+    set engine [sro::loop_conductance $tank]
+    puts [format "      loop conductance at 5.6 nH       engine %-12.6g hand %-12.6g uS" [expr {$engine * 1e6}] [expr {$hand * 1e6}]]
+    if {abs($engine / $hand - 1) > 1e-3} {
+        error "the engine adds $engine S, r / (w0 L)^2 gives $hand S"
+    }
+}
+
+# The chosen design's tail must stand 20 mV above the drawn mirror unit's headroom at the SA and SR currents
+case sizing_tail_headroom {
+    set text [kit::read_file build/sizing/sro.dict "sizes file"]
+    set worst {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne "predictions"} {
+            continue
+        }
+        foreach prediction [lindex $line 1] {
+            foreach state {sa sr} {
+                set margin [expr {[dict get $prediction tail_$state] - [dict get $prediction headroom]}]
+                if {$worst eq "" || $margin < [lindex $worst 0]} {
+                    set worst [list $margin $state "[dict get $prediction corner], [dict get $prediction temp] C"]
+                }
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "build/sizing/sro.dict holds no predictions"
+    }
+    lassign $worst margin state point
+    puts [format "      least margin %.0f mV at the %s current, %s" [expr {$margin * 1e3}] [string toupper $state] $point]
+    if {$margin < $sro::headroom_margin} {
+        error [format "the tail sits %.0f mV %s the mirror unit's headroom at the %s current at %s, and 20 mV above it are wanted" \
+            [expr {abs($margin) * 1e3}] [expr {$margin < 0 ? "below" : "above"}] [string toupper $state] $point]
+    }
+}
+
 # Return a prediction for the summary tests
 proc sizing_prediction {corner temp ratio worst current release error} {
     return [dict create corner $corner temp $temp ratio_100u $ratio worst_100u $worst \
@@ -181,7 +263,7 @@ case "sizing kept TRIM code sits one step below critical" {
 case "sizing TRIM weights cover the spread and report the bits a 5 % step needs" {
     set criticals {}
     set data [dict create bias {tt {27 {iref 1e-6 ivdd 1e-6}} ss {27 {iref 1e-6 ivdd 1e-6}}} \
-        mirror {tt {27 {1e-7 {headroom 0.1} 1e-5 {headroom 0.1}}} ss {27 {1e-7 {headroom 0.1} 1e-5 {headroom 0.1}}}}]
+        mirror {tt {27 {1e-7 {headroom 0.1 knee 0.1} 1e-5 {headroom 0.1 knee 0.1}}} ss {27 {1e-7 {headroom 0.1 knee 0.1} 1e-5 {headroom 0.1 knee 0.1}}}}]
     dict set criticals {tt 27} {current 100e-6}
     dict set criticals {ss 27} {current 220e-6}
     set trim [sro::size_trim $data $criticals]
