@@ -7,8 +7,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := nfet_finger pfet_finger mim_unit mirror_unit guard_segment guard_corner
 MAGS := $(CELLS:%=build/mag/%.mag) build/mag/guard_ring.mag
+ENGINE := $(addprefix sizing/,sro.tcl theory.tcl quad.tcl bank.tcl bias.tcl gmid.tcl kit.tcl)
 
-.PHONY: all cells gmid tables sizing test signoff clean
+.PHONY: all cells gmid tables sizing netlist test signoff clean
 
 all: cells gmid
 
@@ -45,14 +46,24 @@ sizing: build/sizing/sro.dict
 	cp build/sizing/sizing.rst doc/sizing.rst
 
 # run the sizing study into build/sizing, which signoff compares with doc/sizing.rst
-build/sizing/sro.dict build/sizing/sizing.rst &: sizing/*.tcl tables/nfet_01v8_lvt.tcl tables/pfet_01v8_lvt.tcl \
+build/sizing/sro.dict build/sizing/sizing.rst &: $(ENGINE) tables/nfet_01v8_lvt.tcl tables/pfet_01v8_lvt.tcl \
 		layout/cells/mim_unit.spice layout/cells/mirror_unit.spice signoff/sro.limits.toml doc/sizing.rst $(MAGS)
 	@tclsh sizing/sro.tcl
 
-test:
+# write the sro_core netlist and the benches' points, and take them into netlist/ to commit
+netlist: build/netlist/sro_core.spice
+	cp build/netlist/sro_core.spice build/netlist/sro_core.points netlist/
+
+# write them into build/netlist only, which signoff compares with the committed ones
+build/netlist/sro_core.spice build/netlist/sro_core.points &: sizing/netlist.tcl sizing/bias.tcl sizing/kit.tcl \
+		build/sizing/sro.dict layout/cells/*.spice
+	@tclsh sizing/netlist.tcl
+
+# the tests read the drawn cells, the sizing study and the netlist
+test: cells build/sizing/sro.dict build/netlist/sro_core.spice
 	@tclsh tests/run.tcl
 
-signoff: cells gmid
+signoff: cells gmid build/sizing/sro.dict build/netlist/sro_core.spice
 	signoff run signoff/sro.toml
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``sro_core`` went through several reviews. The first found the fifteen cases numbered 1 to 15 below, and the plan now carries a fix for each. The second, R1 to R3, came later and was worked on with the leaf cells. A schematic probe of the quad on the tank then found P1 to P3, and a review of the revised plan found Q1 to Q3. For each case the table gives the failing case, how badly it hurts, the fix or the reason for none, and the test or run that covers it. Where that test does not exist yet, the table names the step of the plan that adds it, and signoff/pending holds the part or row that it will close.
+The plan of ``sro_core`` went through several reviews. The first found the fifteen cases numbered 1 to 15 below, and the plan now carries a fix for each. The second, R1 to R3, came later and was worked on with the leaf cells. A schematic probe of the quad on the tank then found P1 to P3, and a review of the revised plan found Q1 to Q3. The sizing study found S1 to S5, of which S2 to S4 are listed here, and a third review found V1 to V5, of which V1, V4 and V5 are listed here. For each case the table gives the failing case, how badly it hurts, the fix or the reason for none, and the test or run that covers it. Where that test does not exist yet, the table names the step of the plan that adds it, and signoff/pending holds the part or row that it will close.
 
 The steps of the plan are: 1 leaf cells, 2 gm/ID tables, 3 sizing engine, 4 netlist and schematic-level benches, 5 tiler and ring check, 6 sign-off of the extracted layout with the faults, 7 model proof, 8 views and datasheet, 9 corner crossings and mismatch, 10 the monitor.
 
@@ -21,12 +21,12 @@ First review
      - The off-time hold kept the tank at VDD - VSGp, so every quad pfet went on carrying current in the off-time (about 163 uA average at tt from the off-time alone).
      - blocks current
      - Pfet switches tie both tank pins to VDD in the off-time and in power-down, which cuts off the whole quad. The common-mode reference is gone.
-     - regen.iavg_ua at every corner (step 6); a schematic-level run showing no quad current in the off-time (step 4). Not run yet.
+     - The netlist holds both tank pins at VDD through the quench-off switches while QON is low, and its tail switch cuts every mirror leg. tests/test_bench_startup.tcl (cases "startup quad off with QUENCH low") reads each quad device's drain current with QUENCH low at tt, 27 C, fs, 125 C and ff, 125 C: at most 59 nA (an nfet at ff, 125 C), 0.033 % of its current at the kept code, against a bound of 1 %. regen.iavg_ua at every corner comes with the regeneration bench and is not run yet.
    * - 2
      - Mid-rail quench-off switches had -0.33 to +0.27 V of overdrive over the corners, and the tank alone needs about 200 ns to fall to 1 mV.
      - blocks release
      - Rail-referenced pfet switches with the full 1.2 V of gate drive.
-     - release.t_1mv_ns at every corner (step 6) and the crossing run at ss and fs, -40 C (step 9). Not run yet.
+     - The netlist's quench-off pfets take their gate from QON, with the full 1.2 V of drive. The release bench (bench/release.tcl) releases the tank from its largest amplitude in 56.8 to 77.2 ns at the 15 points at schematic level (signoff run, release/schematic), and tests/test_bench_release.tcl holds it at tt, 27 C within 15 % of the engine's decay rate (66.7 ns against 63.4 ns from the bench's own 488 mV). The row on the extracted block (step 6) and the crossing run at ss and fs, -40 C (step 9) are not run yet.
    * - 3
      - The gain-loop search ran on a symmetric netlist with no input, so every code seemed to decay and TRIM ended at 15, about 35 % above critical.
      - blocks sensitivity
@@ -46,27 +46,27 @@ First review
      - The startup figure read the tail reference through a device probe, which the extracted netlist renumbers, so every run would be void.
      - breaks sign-off of startup
      - The figure is the VDD current with QUENCH low, settled within 1 %, and a schematic-level test shows it settles no earlier than the tail reference.
-     - The startup bench at every corner (step 6) and the schematic comparison at tt (step 4). See also R1. Not run yet.
+     - The startup bench (bench/startup.tcl) reads only the VDD current, averaged over whole RF periods, so no device is probed. It runs at the 15 points at schematic level (signoff run, startup/schematic). tests/test_bench_startup.tcl runs it once more at tt, 27 C with the mirror gate GATE probed, and the VDD current settles after GATE in both runs (case "startup VDD current settles no earlier than GATE at tt, 27 C"). See also R1 and S2.
    * - 7
      - No corner moved the MIM, because the kit's process sections load the nominal capacitor, and a bank sized that way misses the cap-high crossing by about 5 %.
      - blocks frequency
      - Each corner carries res and cap (tt nominal, ss and fs high, ff and sf low); the crossings add ss with cap low and ff with cap high; the L study includes the MIM spread.
-     - The corners are in signoff/sro.limits.toml and signoff applies them. bank.error_pct at every corner (step 6) and the crossing run (step 9). Not run yet.
+     - The corners are in signoff/sro.limits.toml and signoff applies them. The bank bench gives bank.error_pct of 0.015 to 0.43 % at the 15 points at schematic level (signoff run, frequency/schematic), the worst at ss, 27 C, with cap high. The crossing run (step 9) is not run yet.
    * - 8
      - At 125 C the plan's 4.7 nH gives a ratio of about 8.6 with an SA leg of 103 uA instead of 90 uA, and 3.3 nH reaches 10 only over area and current.
      - blocks sensitivity or current
      - The L study runs at 125 C with every loss and the frequency offset, the budget is split from the 125 C numbers, the quad sits near an inversion coefficient of 0.2, and the fixed array may stack cap_mim_m3_2. A row out of reach after three recorded attempts stays printed as unmet.
-     - The thesis model (sizing/theory.tcl) gives 9.65 at 4.7 nH, 27 C with F = 1.7 over 250 ns, and 7.20 at 125 C with the probe's F of 2.3. The engine's L study (doc/sizing.rst, make sizing) runs all 15 points with every loss and the offset. No inductance reaches a ratio of 10 at every point: the worst ratio at half a bank step falls from 5.65 at 3.3 nH to 2.83 at 12 nH, always at fs, 125 C, and 2.7 nH gives no bank. The engine keeps 5.6 nH, the least inductance that holds the current row (139.8 uA) and the area estimate (39434 um2), with a worst ratio of 4.72 at the chosen offset and 4.23 at half a step, both at fs, 125 C. The area is an estimate with 30 % for routing, and 6.8 to 10 nH miss it by less than 2 %. regen.ratio_100u and regen.iavg_ua at 125 C on the extracted block (step 6) are not run yet.
+     - The thesis model (sizing/theory.tcl) gives 9.65 at 4.7 nH, 27 C with F = 1.7 over 250 ns, and 7.20 at 125 C with the probe's F of 2.3. The engine's L study (doc/sizing.rst, make sizing) runs all 15 points with every loss, a loop-resistance allowance of 20 mohm and the offset. No inductance reaches a ratio of 10 at every point: the worst ratio at half a bank step falls from 5.46 at 3.3 nH to 2.85 at 12 nH, always at fs, 125 C, and 2.7 nH gives no bank. The engine keeps 5.6 nH, which holds the current row (143.3 uA) and the area estimate (39722 um2), with a worst ratio of 4.60 at the chosen offset and 4.14 at half a step, both at fs, 125 C. 10 nH and 12 nH also hold both rows, with worst ratios of 2.94 and 2.85 at half a step, and 6.8 and 8.2 nH miss the area estimate by 1.1 and 2.2 %. regen.ratio_100u and regen.iavg_ua at 125 C come with the regeneration bench and are not run yet.
    * - 9
      - The 4-bit bank steps about 0.8 % in frequency, so the input can sit 1.6 MHz off the tank, which cuts the signal to about 0.76 over a 250 ns window.
      - blocks sensitivity at some corners
      - The engine's ratio includes sinc(pi df T), the bench picks the code as a frequency-locked loop would and drives 403.5 MHz, and the bank's off-capacitance is kept low.
-     - The model's offset loss over the whole two-step sensitivity curve is larger than sinc(pi df T) over the SA window (case "theory review figures" of tests/test_theory.tcl: 0.705 against 0.757 at 1.6 MHz). The engine takes the offset from the whole curve and ranks the inductances by the ratio at half a bank step. At 5.6 nH the chosen code sits up to 1.55 MHz off (fs, 125 C) and half a step is 1.45 to 1.84 MHz, so the ratio at tt, 27 C is 7.70 at the chosen offset and 5.89 at half a step. The bench against the engine at the worst-offset corner (steps 4 and 7) is not run yet.
+     - The model's offset loss over the whole two-step sensitivity curve is larger than sinc(pi df T) over the SA window (case "theory review figures" of tests/test_theory.tcl: 0.705 against 0.757 at 1.6 MHz). The engine takes the offset from the whole curve and ranks the inductances by the ratio at half a bank step. At 5.6 nH the chosen code sits up to 1.56 MHz off (fs, 125 C) and half a step is 1.45 to 1.84 MHz, so the ratio at tt, 27 C is 7.41 at the chosen offset and 5.70 at half a step. The bank bench's SA-state pick at every point is in place (bank.sa_code); the regeneration bench against the engine at the worst-offset corner is not run yet.
    * - 10
      - The sign-off load with unmerged unit fingers was estimated at 58 to 136 minutes on 2 cores, against 60.
      - breaks CI
      - Noiseless sensitivity runs, the search started at the predicted code, at most 30 time points per RF period in regeneration runs, merged extraction if needed, and one extracted regeneration run timed before the benches are completed.
-     - The CI time on 2 and 8 cores, reported with each issue that adds simulations. The leaf-cell release adds none beyond the short step-error deck.
+     - The netlist merges parallel fingers and units into one instance with a multiplier: 156 devices after merging at 5.6 nH, of which the bias reference holds 46, the bank 52 and the logic 30. bench/time_1us.tcl runs one quench period of the whole netlist (1 us at 30 points per RF period, 12144 time points) in 10.0 s on one core, 5.3 us a device and time point, half the 0.17 s per device and microsecond that the plan assumed. The three benches of this step take 13 to 20 s (bank), 7 to 12 s (release) and 4 to 6 s (startup) at one point, about 35 s, and the whole schematic sign-off runs in about 1 minute on 8 cores. The estimate for the regeneration bench and for the extracted netlist is under Q3. The CI time on 2 and 8 cores is in doc/netlist.rst.
    * - 11
      - A halved quad loses about 18 % of gm/ID, and the gain loop can restore the SA level by raising TRIM, so the fault may catch nothing.
      - breaks the faults check
@@ -91,7 +91,7 @@ First review
      - The plan's shares were wrong: the SA leg takes 70 % of the current at 125 C, and MIM about 80 % of the core.
      - degrades margin
      - The budget table was rewritten from the 125 C and MIM-corner numbers.
-     - The engine's budget at the worst current point (ff, 125 C, 5.6 nH) is SA 105.4 uA, SR 25.7 uA and bias 8.7 uA of 139.8 uA, so 75, 18 and 6 %. The MIM takes about 80 % of the area before routing (bank 18552 and fixed array 5694 of 30334 um2) and the quad 14 %. The measured figures of step 6 are not run yet.
+     - The engine's budget at the worst current point (ff, 125 C, 5.6 nH) is SA 108.3 uA, SR 26.2 uA and bias 8.7 uA of 143.3 uA, so 76, 18 and 6 %. The MIM takes about 79 % of the area before routing (bank 18552 and fixed array 5703 of 30555 um2) and the quad 14 %. The measured figures of step 6 are not run yet.
 
 Second review
 -------------
@@ -109,17 +109,17 @@ Second review
      - The beta multiplier has a stable state at zero current. At ss, -40 C, with a start-up leg too weak to leave it, the VDD current settles at once to leakage plus the start-up current, so the startup figure reads about 0.1 us and the row passes on a dead block.
      - passes a dead block
      - Both startup runs also require the settled VDD current to match the conducting-state current at that corner within a stated tolerance, and print a failing time otherwise.
-     - Not built yet: the bias and the startup bench come in step 4. The rule stands in the pending row sro:spec:startup. The bench's test should weaken the start-up leg at ss, -40 C and expect a failing time.
+     - The startup bench takes the final value from the conducting-state operating point, judges that op conducting only if the SA leg carries half of its VDD current, and prints 1000 us for a run whose settled current lies more than 5 % from it. tests/test_bench_startup.tcl applies tests/faults/startup_leg_weak.patch (the injector's drain cut from the core) to a copy of the netlist: at ss, -40 C the VDD run settles at 0.66 uA against 103.4 uA and the bench prints t_ready_us = 1000, while the PD run still starts, because releasing PD kicks the core. An injector 16 times weaker (L of 8 um) still starts at ss, -40 C, so that weakening is not caught.
    * - R2
      - Trapezoidal integration runs an LC tank slow by about (w h)^2/12, which is 0.36 % (1.5 MHz) at 30 points per RF period, so a tank 1.19 % off would read 0.82 % and pass.
      - passes frequency
      - The frequency figure is taken from runs with at least 100 points per RF period. Regeneration runs at coarser steps shift the input frequency by the known step error.
-     - The case holds: bench/step_error.sp runs a lossless 4.7 nH tank at 403.5 MHz and reads -0.363 % at 30 points and -0.033 % at 100 points per period, which tests/test_step_error.tcl holds against the formula. The rule stands in the pending row sro:spec:frequency until the bank bench exists (step 4).
+     - bench/step_error.sp runs a lossless 4.7 nH tank at 403.5 MHz and reads -0.363 % at 30 points and -0.033 % at 100 points per period, which tests/test_step_error.tcl holds against the formula. The bank bench takes every frequency from kicked runs at 100 points per period of the band's highest frequency, about 107 points per period of f0, and tests/test_bench_bank.tcl holds its window at tt, 27 C to 25 periods and 2684 points against 2683 by hand.
    * - R3
      - At QUENCH rise the tank common mode falls about 0.5 V into up to 32 pF of bank MIM. Stiff VSS holds cost the tail about 16 pC (50 ns of the SA window at 310 uA); weak ones let the on-units' switch nodes fall to about -0.5 V and forward-bias their junctions, every cycle.
      - costs sensitivity, risks junction forward bias
      - The gate of mim_unit's VSS hold devices is its own port, HOLD, apart from the switch gate EN, so the bank can turn the VSS holds off while QUENCH is low and the capacitors keep their on-state charge between cycles. The settling is budgeted with the whole bank on.
-     - The engine budgets the settling from a release of each quad type onto mirror units, plus the switches' charge: 0.7 to 9.6 ns at 5.6 nH, at most 4.8 % of the SA window (ss, -40 C). Stiff holds with the whole bank on would move 3.2 to 16.2 pC. In tests/test_sizing.tcl two quench cycles of the 6.8 nH test design at tt, 27 C with the whole bank on settle in 4.8 ns against the engine's 6.1 ns, and keep the switch nodes at -0.05 V or above with holds gated by QUENCH, while holds left on let them dip to -0.25 V. The tiler's HOLD gating (step 5) is not built yet, and part:layout:tiler holds it.
+     - The netlist gates each bank bit's HOLD by QON, a transmission gate from CODE[k] that is pulled to VSS while QUENCH is low or PD is high, so the holds are off in the off-time and the bank keeps its charge. HOLD0 follows QON within 2.2 ns at fs, 125 C and 2.0 ns at ss, -40 C (tests/test_netlist.tcl). The engine's settling budget and the settling run of tests/test_sizing.tcl are as before: 0.7 to 9.6 ns at 5.6 nH, and at tt, 27 C two quench cycles of the 6.8 nH test design settle in 4.7 ns against the engine's 6.1 ns with the switch nodes at -0.048 V or above, while holds left on let them dip to -0.251 V. The tiler (step 5) is not built yet.
 
 Probe of the quad on the tank
 -----------------------------
@@ -147,7 +147,7 @@ Probe of the quad on the tank
      - At ss, -40 C the tail node sat at 0.01 to 0.09 V at the critical current, which leaves no room for a saturated tail.
      - blocks function at ss, -40 C
      - The engine sizes quad and tail together for the tail's headroom at every point and reports the tail node voltage.
-     - The engine reports the tail node at the SA and SR currents against the mirror unit's headroom (95 % of its current at 0.6 V, 0.25 to 0.35 V). No quad of the study keeps the tail above it at every point, so the engine takes the quad closest to it within the current and area rows: 0.126 V against 0.280 V at ss, -40 C. The crossing run at ss, -40 C (step 9) is not run yet.
+     - The engine reports the tail node at the SA and SR currents against the mirror unit's headroom, now the drain voltage at which the unit carries 95 % of its current at VDS = VG, and prints the margin at every point (doc/sizing.rst, table "Tail margin"). See S4.
 
 Review of the revised plan
 --------------------------
@@ -165,14 +165,72 @@ Review of the revised plan
      - At the fast-pfet corners at 125 C the pfet's VSD = VSG falls to 0.06 to 0.26 V, and the critical current at 3.3 nH is 556 to 868 uA depending on width, so the SA leg alone averages over 150 uA. A wider pfet helps the tail at ss, -40 C and makes this worse.
      - blocks current at fast hot corners, and sensitivity
      - The engine studies the quad over a grid of pfet and nfet widths at all 15 points, reports the best fixed width and the best width per point, and takes the lower bound on L from the current row at the fast hot corners.
-     - The engine studies 144 quads at all 15 points. At 5.6 nH the fixed quad is 256 um of pfet and 1024 um of nfet at L = 0.5 um. Sized for each point alone, fs, 125 C would take 24 pfet fingers and gain 1.19 times in (Gm/I)/F and ff, 125 C 48 fingers and 1.06 times, while most other points take 192 fingers and gain 1.08 times, which is what a segmented pfet pair could gain. The current row bounds L from below at 5.6 nH (139.8 uA there, 157.4 uA at 4.7 nH). regen.iavg_ua at fs and ff, 125 C (step 6) is not run yet.
+     - The engine studies 144 quads at all 15 points. At 5.6 nH the fixed quad is 256 um of pfet and 1024 um of nfet at L = 0.5 um. The current row bounds L from below at 5.6 nH (143.3 uA there, 169.5 uA at 4.7 nH). regen.iavg_ua at fs and ff, 125 C comes with the regeneration bench and is not run yet.
    * - Q2
      - The SA-state resonance sits 0.3 to 0.4 % above the free-running frequency at the SR current, so a code picked by the free-running frequency leaves the SA resonance 1.1 to 1.7 MHz off the input.
      - blocks sensitivity
      - The regeneration bench picks the code by the SA-state resonance, and the engine predicts both frequencies and their shift for every code.
-     - The engine predicts both frequencies of every code at every point (build/sizing/sro.dict and the code table of doc/sizing.rst). At 5.6 nH the shift is 0.09 to 0.34 %. The SA-state resonance of code 7 at tt, 27 C agrees with an .ac of the tank as built within 0.001 %. The bench's printed SA frequency (step 4) is not built yet.
+     - The engine predicts both frequencies of every code at every point (build/sizing/sro.dict and the code table of doc/sizing.rst). At 5.6 nH the shift is 0.11 to 0.27 %. The bank bench prints the SA-state resonance of the code closest to 403.5 MHz (bank.sa_code, bank.f_sa_mhz) from kicked runs at 100 points per period or more, and tests/test_bench_bank.tcl holds both of code 7's frequencies at tt, 27 C against the engine within 0.2 % (free-running 402.253 MHz against 402.424 MHz, SA state 403.103 MHz against 403.180 MHz). At the 15 points every candidate lies within 0.092 % of the engine for its code. At sf, 27 C the bench's SA pick is code 15 and the engine's 14, about half a step either side of 403.5 MHz.
    * - Q3
      - With unmerged unit fingers and about twelve impulse runs a point, the extracted regeneration bench costs 2.3 to 5.3 hours on 2 cores.
      - breaks CI
      - One kicked run gives the impulse response, merged extraction, shared hold stacks and mirror switch nodes, and a device budget of about 120.
-     - The engine counts 129 devices after merging at 5.6 nH, over the budget of about 120, because the bias reference holds 46. The kicked-run test (step 4) and the timed extracted run (step 5) are not built yet.
+     - The netlist counts 156 devices after merging, over the budget of about 120, because the bias reference holds 46 and the leakage-safe logic 30. One quench period of the whole netlist takes 10.0 s on one core (case 10). The regeneration bench of the next step runs about 4.2 us of RF-rate time a point at 30 points per period (a trim search of about three on-times from the predicted code, the ON runs at 100 and 30 uV, the no-input, kicked and two impulse runs of 0.35 us each, and one whole quench period for the current), about 42 s, and two SA-state runs at 100 points per period, about 6 s, so about 50 s a point: 12.5 minutes of one core for the 15 points and 25 for the 30 mismatch samples, about 19 minutes on 2 cores. The halved-quad fault reruns the sensitivity row at the 15 points, about 6 minutes more on 2 cores. An extracted netlist with its devices merged costs 1.5 to 3 times as much a time point if Magic's rc extraction adds nodes in that proportion (the device count stays the same), which would put the regeneration load at 28 to 56 minutes on 2 cores, so the extracted sro_core may need parasitics "c" or a merged netlist through signoff's extracted key. The timed extracted run comes with the tiler (step 5).
+
+Findings of the sizing study
+----------------------------
+
+The sizing study at all 15 points and its review found S1 to S5. S1 and S5 are worked with the sensitivity row in the next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S2
+     - The startup row read the VDD current with QUENCH low, which is the reference's alone and settles at 0.16 us, while the gate of the loaded mirror takes about 0.5 us, so a block could pass with its tail not ready.
+     - breaks the startup row's meaning
+     - The row reads the VDD current with QUENCH high, REGEN low and TRIM at 0, averaged over whole RF periods.
+     - The startup bench runs the row that way at the 15 points at schematic level, 0.95 to 1.60 us, the longest at ss, 125 C (signoff run, startup/schematic). tests/test_bench_startup.tcl holds the VDD current's settling after GATE's at tt, 27 C in both runs (case "startup VDD current settles no earlier than GATE at tt, 27 C").
+   * - S3
+     - On a fresh clone ``make test`` alone stopped in the sizing tests because the leaf cells were not drawn, and the runner died without its closing line.
+     - breaks the README's two commands
+     - ``make test`` builds the cells, the sizing study and the netlist before it runs the tests. A test file that stops counts as one failure, the runner goes on, and the closing line is always printed.
+     - tests/test_runner.tcl runs the runner on a tree of two test files, the first of which stops, and expects the second to run, the file to count as a failure and the closing line "2 passed, 1 failed". The runner also gives each file its own scratch folder and removes each file's globals after it, because a variable of one file broke a case of another. The fresh-clone run is part of the CI run.
+   * - S4
+     - The tail node sat at 0.126 V at ss, -40 C against the 0.280 V that the drawn 2 um by 1 um mirror unit needs at 2 uA, so the tail leaves saturation at the cold slow corner.
+     - degrades sensitivity and the gain loop at ss, -40 C
+     - The engine sizes the mirror unit for headroom at every point and the leaf cell follows.
+     - The engine sizes the chosen design again with ten mirror units from 2 um by 0.5 um to 8 um by 4 um, drawn in Magic for their area, and reports each one's margins (doc/sizing.rst, table "Mirror-unit candidates"). Only the drawn unit fits the area row at 5.6 nH, so it stays, and the tail sits 267 mV below its headroom at the SR current at sf, -40 C and below it at the SA current at five points. Longer units hold their current better, because below the knee the lvt device's output conductance costs several per cent for each 0.1 V: the best, 4 um by 4 um, still leaves the tail 25 mV below at the SA and 78 mV below at the SR current at ss, -40 C, and takes 49657 um2. The case sizing_tail_headroom of tests/test_sizing.tcl fails with these figures and is listed as a miss.
+
+Review of the revised plan (third round)
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The tank loss had no allowance for on-chip series resistance. At 5.6 nH each 36 mohm of strap or contact adds 10 % to G0, and at ff, 125 C 43 mohm moves the current over the row.
+     - blocks current after extraction
+     - A loop-resistance allowance in the engine's G0, the fixed array next to the pins, tank straps as parallel metal4 and metal5 plates, full contact arrays, and the extracted passive tank's decay held against the engine's G0.
+     - The engine carries 20 mohm in every G0, which adds 99.2 uS at 5.6 nH (5.6 % of Gp), and doc/sizing.rst states it for the tiler to meet. With it the largest predicted current is 143.3 uA at ff, 125 C, against 139.8 uA without (case "sizing loop allowance by hand" of tests/test_sizing.tcl holds r / (w0 L)^2). The extracted passive-tank decay comes with the tiler (step 5).
+   * - V4
+     - At 30 points per RF period an oscillating tank runs 0.363 % slow, so a code truly 1.19 % off would read 0.83 % and pass.
+     - breaks the frequency row and the model proof
+     - Every frequency figure at 100 points per period or more.
+     - The bank bench takes its free-running and SA-state frequencies from kicked runs at about 107 points per period of f0 (100 at the top of the screen's band), and holds code 7 at tt, 27 C within 0.2 % of the engine (see Q2). The model proof (step 7) is not built yet.
+   * - V5
+     - With the tank free just below critical, the startup row would ring for 0.4 to 5 us after each step and cost about 130 s a point.
+     - breaks CI
+     - TRIM at 0, a bench resistor across the pins, the run ended near 2.5 us, the final value from the conducting-state operating point, and the bench's time in the CI table.
+     - The startup bench puts 2 w0 L (28.4 ohm at 5.6 nH) across the pins, runs 1000 RF periods (2.47 to 2.49 us) at 2 points a period with Gear integration, and takes 4 to 6 s a point. The op with a nodeset on GATE gives the final value.

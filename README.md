@@ -2,7 +2,7 @@
 
 laptanksizer sizes, draws and signs off a duty-cycled super-regenerative oscillator (SRO) wake-up receiver for the 402 to 405 MHz medical band on SKY130. Its first block is `sro_core`, a complementary cross-coupled LC oscillator with an off-chip inductor, an on-chip switched MIM bank and a two-step quench of its tail current. The tool is written in Tcl (tclsh, Magic Tcl and ngspice control scripts) and takes every number from the kit's models.
 
-This release holds the hand-drawn leaf cells of `sro_core`, which the tiler will place, the gm/ID tables of both lvt devices at the 15 corner-temperature points, the thesis model of the oscillator, and the sizing engine that sizes the block on them and predicts every row at every point. The cells, their parameters and their defaults are described in doc/cells.rst, the tables and their lookup in doc/tables.rst, and the model, the engine and the last sizing study in doc/sizing.rst.
+This release holds the hand-drawn leaf cells of `sro_core`, which the tiler will place, the gm/ID tables of both lvt devices at the 15 corner-temperature points, the thesis model of the oscillator, the sizing engine that sizes the block on them and predicts every row at every point, and the transistor-level netlist of the block that the engine's sizes give, with the frequency, release and startup benches that signoff runs on it at every point. The cells, their parameters and their defaults are described in doc/cells.rst, the tables and their lookup in doc/tables.rst, the model, the engine and the last sizing study in doc/sizing.rst, and the netlist and the benches in doc/netlist.rst.
 
 ## Getting started
 
@@ -20,12 +20,16 @@ You need the SKY130 kit (sky130A) under `PDK_ROOT` and these tools on your PATH:
 Two commands cover normal use:
 
     make         # draws every leaf cell into build/mag/ and regenerates the gm/ID tables into build/tables/
+    make test    # builds what the tests read, then runs the project's tests; the last line reads "N passed, N failed"
+
+Either may come first on a fresh clone. After a change of the engine or a leaf schematic:
+
     make sizing  # sizes sro_core into build/sizing/sro.dict and writes the study's tables into doc/sizing.rst
-    make test    # runs the project's tests; the last line reads "N passed, N failed"
+    make netlist # writes netlist/sro_core.spice and netlist/sro_core.points from the study
 
 To run one test file, name it: `tclsh tests/run.tcl test_gmid`.
 
-After a change of kit or of tables/gmid.tcl, `make tables` regenerates the tables and copies them and their figures into tables/ and doc/figures/ for you to commit. Sign-off fails while a committed table differs from the regenerated one, and in the same way while doc/sizing.rst differs from a fresh sizing study, so commit the page that `make sizing` writes.
+After a change of kit or of tables/gmid.tcl, `make tables` regenerates the tables and copies them and their figures into tables/ and doc/figures/ for you to commit. Sign-off fails while a committed table differs from the regenerated one, and in the same way while doc/sizing.rst differs from a fresh sizing study or netlist/ from a fresh netlist, so commit what `make sizing` and `make netlist` write.
 
 `make` takes `PDK_ROOT` from your environment. To draw one cell at other sizes, run its script in Magic with the parameters listed in doc/cells.rst, for example:
 
@@ -45,10 +49,11 @@ The specification is fixed in signoff/sro.limits.toml, a copy of the locked file
 | folder | contents |
 |---|---|
 | tables/ | the gm/ID generator and the generated tables |
-| sizing/ | the kit's model header, the gm/ID lookup, the thesis model and the sizing engine with its quad, bank and bias characterisation |
+| sizing/ | the kit's model header, the gm/ID lookup, the thesis model, the sizing engine with its quad, bank and bias characterisation, and the netlist writer |
+| netlist/ | the generated netlist of sro_core and the engine's predictions that the benches start from |
 | layout/cells/ | leaf-cell scripts (Magic Tcl) and their SPICE schematics |
 | layout/ | the guard-ring assembly, later the tiler |
-| bench/ | ngspice decks |
+| bench/ | the bank, release and startup benches (Tcl command benches that signoff runs), and ngspice decks |
 | signoff/ | sro.toml, the locked limits and the pending list |
 | doc/ | cells.rst, tables.rst, sizing.rst, design_review.rst and figures/ |
 | tests/ | the tests (`make test`), cases/, fixtures/ and faults/ |
