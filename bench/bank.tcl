@@ -198,7 +198,7 @@ proc bank_bench::deck_lines {point found} {
     set vdd [dict get $point vdd]
     set tank [dict get $found tank]
     set f0 [kit::number "f0 in the points file" [dict get $tank f0] 1e6 1e11]
-    set inductance [kit::number "l in the points file" [dict get $tank l] 1e-12 1e-6]
+    kit::number "l in the points file" [dict get $tank l] 1e-12 1e-6
     set period [expr {1.0 / $f0}]
     set trim [dict get $found point trim]
     if {![string is integer -strict $trim] || $trim < 0 || $trim > 15} {
@@ -208,8 +208,7 @@ proc bank_bench::deck_lines {point found} {
     # Size the kick to leave about the kick amplitude on the tank capacitance at f0
     set width [expr {$period / 10}]
     set edge [expr {$period / 50}]
-    set capacitance [expr {1 / ((2 * acos(-1) * $f0) ** 2 * $inductance)}]
-    set current [expr {$kick * $capacitance / ($width + $edge)}]
+    set current [expr {$kick * [dict get $tank c] / ($width + $edge)}]
     set lines [bench::inputs $vdd [dict create quench 1 regen 1 pd 0 code 0 trim $trim]]
     lappend lines {*}[bench::inductor $tank] [bench::dut]
     lappend lines [format "Ikick tankn tankp dc 0 ac 1 pulse(0 %.6g %.6g %.6g %.6g %.6g 1)" \

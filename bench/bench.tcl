@@ -79,11 +79,12 @@ proc bench::predicted {corner temp {path ""}} {
         }
     }
 
-    # the inductor's own series loss and its parallel equivalent at f0
+    # the inductor's own series loss, its parallel equivalent and the capacitance that tunes it to f0
     set l [dict get $found tank l]
     set omega [expr {2 * acos(-1) * [dict get $found tank f0]}]
     dict set found tank rs [expr {$omega * $l / [dict get $found tank q]}]
     dict set found tank gp [expr {1 / ([dict get $found tank q] * $omega * $l)}]
+    dict set found tank c [expr {1 / ($omega ** 2 * $l)}]
     return $found
 }
 

@@ -50,10 +50,9 @@ proc release::deck {point predicted} {
     dict with timing {}
 
     # Size the kick for a differential step of about $kick V across the tank capacitance.
-    set capacitance [expr {1.0 / ((2 * acos(-1) * [dict get $tank f0]) ** 2 * [dict get $tank l])}]
     set ramp [expr {$period / 50}]
     set width [expr {$period / 4}]
-    set current [expr {$kick * $capacitance / ($width + $ramp)}]
+    set current [expr {$kick * [dict get $tank c] / ($width + $ramp)}]
     set pulse [format "pwl(0 0 %.6e %.6e %.6e %.6e %.6e 0)" $ramp $current [expr {$ramp + $width}] $current [expr {2 * $ramp + $width}]]
 
     # Hold the edge past the end of the first run
