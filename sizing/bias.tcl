@@ -98,39 +98,61 @@ proc bias::vector {instance device parameter} {
     return "@m.[string tolower $instance].m$model\[$parameter\]"
 }
 
-# Run a deck unless its folder holds the same deck and the parsed results of a run of it
-proc bias::run {folder name deck reader checker} {
-    file mkdir $folder
+# Return the stored results of a deck, or nothing unless its folder holds the same deck and results that pass the checks
+proc bias::stored {folder name deck checker} {
     set path [file join $folder $name.sp]
     set store [file join $folder $name.results]
     set sum [zlib crc32 [encoding convertto utf-8 $deck]]
-
-    # Take the stored results only if they belong to this deck and pass the checks
-    if {[slurp $path] eq $deck && [file isfile $store]} {
-        set stored [slurp $store]
-        if {![catch {
-            if {![string is list $stored] || [llength $stored] != 4
-                    || [lindex $stored 0] ne "deck" || [lindex $stored 1] ne $sum
-                    || [lindex $stored 2] ne "results"} {
-                error "not a results file of this deck"
-            }
-            {*}$checker [lindex $stored 3]
-        } problem]} {
-            return [list [lindex $stored 3] 1 0.0]
-        }
-        puts "bias $name: stored results refused ($problem), running again"
+    if {[slurp $path] ne $deck || ![file isfile $store]} {
+        return ""
     }
+    set stored [slurp $store]
+    if {[catch {
+        if {![string is list $stored] || [llength $stored] != 4
+                || [lindex $stored 0] ne "deck" || [lindex $stored 1] ne $sum
+                || [lindex $stored 2] ne "results"} {
+            error "not a results file of this deck"
+        }
+        {*}$checker [lindex $stored 3]
+    } problem]} {
+        puts "bias $name: stored results refused ($problem), running again"
+        return ""
+    }
+    return [list [lindex $stored 3]]
+}
 
-    # Clear the old data files, because a file that ngspice fails to write must not be read from the last run
-    file delete $store {*}[glob -nocomplain -directory $folder $name.txt ${name}_*.txt]
+# Write a deck into its folder for a fresh run and return its path
+#
+# The old data files go first, because a file that ngspice fails to write must
+# not be read from the last run.
+proc bias::prepare {folder name deck} {
+    file mkdir $folder
+    file delete [file join $folder $name.results] {*}[glob -nocomplain -directory $folder $name.txt ${name}_*.txt]
+    set path [file join $folder $name.sp]
     kit::write_file $path $deck
+    return $path
+}
+
+# Read, check and store the results of a deck that has run
+proc bias::finish {folder name deck reader checker} {
+    set results [{*}$reader $folder]
+    {*}$checker $results
+    kit::write_file [file join $folder $name.results] [list deck [zlib crc32 [encoding convertto utf-8 $deck]] results $results]
+    return $results
+}
+
+# Run a deck unless its folder holds the same deck and the parsed results of a run of it
+proc bias::run {folder name deck reader checker} {
+    file mkdir $folder
+    set stored [stored $folder $name $deck $checker]
+    if {$stored ne ""} {
+        return [list [lindex $stored 0] 1 0.0]
+    }
+    set path [prepare $folder $name $deck]
     set start [clock milliseconds]
     kit::ngspice $folder $path
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set results [{*}$reader $folder]
-    {*}$checker $results
-    kit::write_file $store [list deck $sum results $results]
-    return [list $results 0 $seconds]
+    return [list [finish $folder $name $deck $reader $checker] 0 $seconds]
 }
 
 # Print one run's progress line
@@ -283,19 +305,46 @@ proc bias::mirror_check {currents temps results} {
 
 # Characterise the mirror unit at one corner: gate voltage, headroom and output conductance per unit current
 proc bias::mirror {folder corner args} {
+    return [dict get [mirrors [list [list one $folder $corner {*}$args]] 1] one]
+}
+
+# Characterise mirror units side by side, each request a key, a folder, a corner and the options of bias::mirror
+#
+# Stored runs are taken as they are, and the rest run at most jobs at a time.
+proc bias::mirrors {requests jobs} {
     variable temps
     variable currents
     variable unit
-    set options [kit::options [dict create -temps $temps -currents $currents -unit $unit] $args]
-    set name [kit::check_corner $corner]
-    set grid [kit::numbers "unit current" [dict get $options -currents] 1e-8 1e-4]
-    set points [kit::numbers "temperature" [dict get $options -temps] -55 150]
-    set text [read_unit [dict get $options -unit]]
-    set deck [mirror_deck $corner $grid $text $points]
-    lassign [run $folder mirror_$name $deck [list bias::mirror_read $name $grid $points] \
-        [list bias::mirror_check $grid $points]] results cached seconds
-    report $name mirror $cached $seconds
-    return [dict merge [dict create cached $cached] $results]
+    set runs {}
+    set found {}
+    set pending {}
+    foreach request $requests {
+        set arguments [lassign $request key folder corner]
+        set options [kit::options [dict create -temps $temps -currents $currents -unit $unit] $arguments]
+        set name [kit::check_corner $corner]
+        set grid [kit::numbers "unit current" [dict get $options -currents] 1e-8 1e-4]
+        set points [kit::numbers "temperature" [dict get $options -temps] -55 150]
+        set deck [mirror_deck $corner $grid [read_unit [dict get $options -unit]] $points]
+        set checker [list bias::mirror_check $grid $points]
+        set stored [stored $folder mirror_$name $deck $checker]
+        if {$stored ne ""} {
+            report $name mirror 1 0.0
+            dict set found $key [dict merge [dict create cached 1] [lindex $stored 0]]
+            continue
+        }
+        dict set runs $key [list $folder [prepare $folder mirror_$name $deck]]
+        dict set pending $key [list $folder mirror_$name $deck [list bias::mirror_read $name $grid $points] $checker]
+    }
+    if {[dict size $runs] > 0} {
+        set start [clock milliseconds]
+        kit::ngspice_all $runs $jobs
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        dict for {key run} $pending {
+            dict set found $key [dict merge [dict create cached 0] [finish {*}$run]]
+        }
+        puts "bias: mirror sweeps simulated in [format %.1f $seconds] s ([dict size $runs], at most $jobs at a time)"
+    }
+    return $found
 }
 
 # Bias reference circuit

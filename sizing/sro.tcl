@@ -1250,14 +1250,28 @@ proc sro::gather {out limits tables jobs} {
         dict set units $key [dict create path $path]
         dict set data units $key [dict create sizes $unit cell [unit_cell [file join $out units $key] $unit]]
     }
+
+    # sweep the drawn unit and every candidate at every corner side by side
+    set requests {}
+    dict for {name corner} $corners {
+        lappend requests [list [list drawn $name] [file join $out mirror $name] $corner -temps $quad::temps]
+        dict for {key unit} $units {
+            lappend requests [list [list $key $name] [file join $out units $key $name] $corner \
+                -temps $quad::temps -unit [dict get $unit path]]
+        }
+    }
+    dict for {request results} [bias::mirrors $requests $jobs] {
+        lassign $request key name
+        if {$key eq "drawn"} {
+            dict set data mirror $name $results
+        } else {
+            dict set data units $key mirror $name $results
+        }
+    }
+
     dict for {name corner} $corners {
         dict set data bank $name [bank::characterise [file join $out bank $name] $corner \
             -sides $bank_sides -switches $bank_switches -temps $quad::temps]
-        dict set data mirror $name [bias::mirror [file join $out mirror $name] $corner -temps $quad::temps]
-        dict for {key unit} $units {
-            dict set data units $key mirror $name [bias::mirror [file join $out units $key $name] $corner \
-                -temps $quad::temps -unit [dict get $unit path]]
-        }
         dict set data bias $name [bias::reference [file join $out bias $name] $corner -sizes $sizes -limits $limits \
             -temps $quad::temps]
     }
