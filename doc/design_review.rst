@@ -66,7 +66,7 @@ First review
      - The sign-off load with unmerged unit fingers was estimated at 58 to 136 minutes on 2 cores, against 60.
      - breaks CI
      - Noiseless sensitivity runs, the search started at the predicted code, at most 30 time points per RF period in regeneration runs, merged extraction if needed, and one extracted regeneration run timed before the benches are completed.
-     - The netlist merges parallel fingers and units into one instance with a multiplier: 156 devices after merging at 5.6 nH, of which the bias reference holds 46, the bank 52 and the logic 30. bench/time_1us.tcl runs one quench period of the whole netlist (1 us at 30 points per RF period, 12144 time points) in 10.0 s on one core, 5.3 us a device and time point, half the 0.17 s per device and microsecond that the plan assumed. The three benches of this step take 13 to 20 s (bank), 7 to 12 s (release) and 4 to 6 s (startup) at one point, about 35 s, and the whole schematic sign-off runs in about 1 minute on 8 cores. The estimate for the regeneration bench and for the extracted netlist is under Q3. The CI time on 2 and 8 cores is in doc/netlist.rst.
+     - The netlist merges parallel fingers and units into one instance with a multiplier: 156 devices after merging at 5.6 nH, of which the bias reference holds 46, the bank 52 and the logic 30. bench/time_1us.tcl runs one quench period of the whole netlist (1 us at 30 points per RF period, 12144 time points) in 10.0 s on one core, 5.3 us a device and time point, half the 0.17 s per device and microsecond that the plan assumed. The three benches of this step take 13 to 20 s (bank), 7 to 12 s (release) and 4 to 6 s (startup) at one point, about 35 s, and the whole schematic sign-off runs in about 1 minute on 8 cores. The estimate for the regeneration bench and for the extracted netlist is under Q3. CI on a clean clone at a17384b took 557 s on 2 cores and 361 s on 8 (doc/netlist.rst).
    * - 11
      - A halved quad loses about 18 % of gm/ID, and the gain loop can restore the SA level by raising TRIM, so the fault may catch nothing.
      - breaks the faults check

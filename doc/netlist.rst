@@ -35,7 +35,7 @@ The block
      - input
      - SA level of the tail current, TRIM[3] the MSB
 
-The netlist is built from the leaf-cell schematics in layout/cells/ at the engine's sizes, each written as a subcircuit named ``sro_core_<cell>``, and from kit devices. Parallel fingers and units are one instance with a multiplier, so the simulation time follows the merged device count, which the writer prints (148 at 5.6 nH). ngspice passes an instance's multiplier into a subcircuit only where the devices inside carry an ``m`` of their own, so the writer gives each leaf device ``m=1``. tests/test_netlist.tcl holds the base leg's current at 65 units' worth at tt, 27 C.
+The netlist is built from the leaf-cell schematics in layout/cells/ at the engine's sizes, each written as a subcircuit named ``sro_core_<cell>``, and from kit devices. Parallel fingers and units are one instance with a multiplier, so the simulation time follows the merged device count, which the writer prints (156 at 5.6 nH). ngspice passes an instance's multiplier into a subcircuit only where the devices inside carry an ``m`` of their own, so the writer gives each leaf device ``m=1``. tests/test_netlist.tcl holds the base leg's current at 65 units' worth at tt, 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +56,9 @@ The netlist is built from the leaf-cell schematics in layout/cells/ at the engin
    * - fixed array
      - cap_mim_m3_1 and cap_mim_m3_2 stacked, in two mirrored halves, each pin on the metal3 plate of one half
    * - enables
-     - QON = QUENCH and not PD, from the PD inverter, a NAND and a driver whose pull-up and pull-down paths are stacks of two lvt devices; HOLDk passes CODE[k] through an nfet on QON and is pulled to VSS by an nfet on QONB
+     - QON = QUENCH and not PD, from the PD inverter, a NAND and a driver whose pull-up and pull-down paths are stacks of two lvt devices; HOLDk passes CODE[k] through a transmission gate (an nfet on QON and two pfets in series on QONB) and is pulled to VSS by an nfet on QONB
 
-The stacks and the 0.5 um nfet length keep the logic's leakage at 125 C small. A first version had one AND gate of single lvt devices for each enable, and it drew 34.5 uA with PD high at fs, 125 C, most of it in the gates' output stages. The cases "netlist supply and enables" of tests/test_netlist.tcl hold the present logic at fs and ff, 125 C and ss, -40 C:
+The stacks and the 0.5 um nfet length keep the logic's leakage at 125 C small. A first version had one AND gate of single lvt devices for each enable, and in a schematic operating point it drew 34.5 uA with PD high at fs, 125 C, most of it in the gates' output stages. The cases "netlist supply and enables" of tests/test_netlist.tcl hold the present logic at fs and ff, 125 C and ss, -40 C:
 
 .. list-table::
    :header-rows: 1
@@ -72,20 +72,20 @@ The stacks and the 0.5 um nfet length keep the logic's leakage at 125 C small. A
    * - fs, 125 C
      - 7.97
      - 0.943
-     - 3.2, 4.5
-     - 6.6
+     - 3.6, 5.4
+     - 2.2
    * - ff, 125 C
      - 9.15
      - 0.530
-     - 2.8, 3.6
-     - 5.1
+     - 3.1, 4.3
+     - 1.8
    * - ss, -40 C
      - 5.30
      - 0.002
-     - 3.3, 4.1
-     - 7.2
+     - 3.5, 5.0
+     - 2.0
 
-The current with QUENCH low is mostly the bias reference's. HOLDk rises to about 0.7 V, a threshold below QON, which turns the mim_unit holds on.
+The current with QUENCH low is mostly the bias reference's. An nfet alone passing CODE[k] left HOLDk a threshold below VDD, which made the holds so slow at -40 C that the startup bench's VDD run at tt, -40 C settled after 1.63 us in a whole sign-off run, against 1.16 us with the transmission gate (``signoff sim signoff/sro.toml startup --schematic --corner tt``), so the gate passes the full level.
 
 A bank unit's holds pull its switch nodes to VSS only while QUENCH is high, so the bank keeps its charge while the tank is held at VDD and the common-mode fall at QUENCH rise does not charge it again (review case R3).
 
@@ -154,4 +154,21 @@ A whole ``signoff run`` gives these worst figures over the 15 points. The curren
 Time
 ----
 
-One quench period of the whole netlist (bench/time_1us.tcl, 1 us at 30 points per RF period) takes 10.0 s on one core, 5.3 us a device and time point. At tt, 27 C run alone, the bank bench takes 13 to 20 s, the release bench about 10 s and the startup bench about 5 s. A whole schematic ``signoff run`` takes about 77 s on 8 cores.
+One quench period of the whole netlist (bench/time_1us.tcl, 1 us at 30 points per RF period) takes 10.0 s on one core, 5.3 us a device and time point. At tt, 27 C run alone, the bank bench takes 13 to 20 s, the release bench about 10 s and the startup bench about 5 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - CI run at a17384b on a clean clone
+     - 2 cores (taskset -c 0,1)
+     - 8 cores
+   * - whole .ci/run
+     - 557 s
+     - 361 s
+   * - sizing study, from no stored run
+     - 197 s
+     - 129 s
+   * - spec check of signoff run (45 bench runs)
+     - 188 s
+     - 48 s
