@@ -1026,7 +1026,6 @@ proc sro::predict_point {data design point {fingers {}}} {
     set released [release_time $tank [expr {[capacitance_for $tank [lindex $free $free_code]]}] \
         [expr {$bank_g + [loop_conductance $tank] + [switch_conductance [dict get $data bank $corner pswitch $temp ron_w] [dict get $design switches short]]}]]
     set budget [expr {([dict get $sro::limits current] - [dict get $mirror bias] - $sr_current * $regen_time / $period) * $period / $on_time}]
-    set bound [bound $data $tank $type $fingers $corner $temp $budget [expr {$g0 - $gp}]]
 
     return [dict merge $found [dict create decays 1 sa_current $sa_current sr_current $sr_current \
         deficit [expr {1 - $sa_current / $critical}] gm_per_a [expr {$g0 / $critical}] \
@@ -1037,26 +1036,106 @@ proc sro::predict_point {data design point {fingers {}}} {
         window $window worst_window $worst_window \
         ratio_100u [lindex $ratios 0] worst_100u [lindex $ratios 1] ratio_30u [lindex $ratios 2] worst_30u [lindex $ratios 3] \
         gain $gain envelope $envelope step_rise $step_rise slope_rise $slope_rise \
-        average $average bias [dict get $mirror bias] release $released bound $bound bank_g $bank_g \
-        leak [dict get $off leak]]]
+        average $average bias [dict get $mirror bias] release $released sa_budget $budget other_loss [expr {$g0 - $gp}] \
+        bank_g $bank_g leak [dict get $off leak]]]
 }
 
-# Return the largest ratio that thermal noise allows the sized quad within a SA current
+# Return the Gp of the lowest inductance of a study whose design fits the area row, with that inductance
+proc sro::area_cap {study} {
+    variable quality
+    variable frequency
+    set limit [dict get $sro::limits area]
+    set lowest {}
+    foreach entry $study {
+        if {![dict exists $entry summary]} {
+            continue
+        }
+        set l [theory::number "an inductance of the study" [dict get $entry l] positive]
+        set name "[format %.1f [expr {$l * 1e9}]] nH"
+        if {![dict exists $entry area total]} {
+            error "the design at $name has no area"
+        }
+        set area [theory::number "the area of the design at $name" [dict get $entry area total] positive]
+        if {$area <= $limit && ($lowest eq "" || $l < [dict get $lowest l])} {
+            set lowest [dict create l $l area $area]
+        }
+    }
+    if {$lowest eq ""} {
+        error "no design of the study fits the area row of [figure $limit 1 0] um2, so the thermal bound has no Gp cap"
+    }
+    dict set lowest gp [dict get [theory::tank [dict get $lowest l] $quality $frequency] gp]
+    return $lowest
+}
+
+# Return the largest ratio that thermal noise allows the sized quad within the current and area rows, with its inputs
 #
-# The whole SA current goes into Gm, the inductor takes all of it but the other
-# loss, the window is the whole on-time and the input sits on the tank.
-proc sro::bound {data tank type fingers corner temp current other} {
-    if {$current <= 0} {
-        return 0
+# The SA current goes into Gm, and the inductor takes all of it but the other
+# loss, up to the Gp cap of the area row. Where the budget's Gm passes the cap,
+# the bound takes the lower current that reaches it, and that current's noise.
+# The window is the whole on-time and the input sits on the tank.
+proc sro::bound {data type fingers corner temp budget other cap} {
+    set budget [theory::number "the SA budget" $budget]
+    set other [theory::number "the other loss" $other nonnegative]
+    foreach key {gp l} {
+        if {[catch {dict exists $cap $key} held] || !$held} {
+            error "the Gp cap '$cap' has no $key"
+        }
     }
-    set state [quad_state [dict get $data quad] $corner $temp $type $fingers $current]
-    set gm [dict get $state gm]
-    set gp [expr {$gm - $other}]
+    set cap_gp [theory::number "the Gp cap" [dict get $cap gp] positive]
+    set cap_l [theory::number "the inductance of the Gp cap" [dict get $cap l] positive]
+    set input [lindex $sro::inputs 0]
+    set inputs [dict create type $type fingers $fingers corner $corner temp $temp budget $budget \
+        cap_gp $cap_gp cap_l $cap_l other $other window $sro::on_time input $input]
+
+    # spend the budget, then hold Gp to the area row's cap
+    set row current
+    set current [expr {max($budget, 0.0)}]
+    set gm 0.0
+    set gp 0.0
+    set noise Inf
+    if {$budget > 0} {
+        set quad [dict get $data quad]
+        set state [quad_state $quad $corner $temp $type $fingers $budget]
+        set gm [dict get $state gm]
+        set gp [expr {$gm - $other}]
+        if {$gp > $cap_gp} {
+            set row area
+            set current [current_for [dict get $quad currents] [dict get $quad curves $corner $temp $type g] $fingers \
+                [expr {$cap_gp + $other}]]
+            set state [quad_state $quad $corner $temp $type $fingers $current]
+            set gm [dict get $state gm]
+            set gp $cap_gp
+        }
+        if {$gp > 0} {
+            set noise [noise_factor [dict get $state noise] $gm $gp $temp]
+        }
+    }
+    dict set inputs row $row
+    dict set inputs current $current
+    dict set inputs gm $gm
+    dict set inputs gp $gp
+    dict set inputs noise $noise
     if {$gp <= 0} {
-        return 0
+        return [dict create bound 0 inputs $inputs]
     }
-    set noise [noise_factor [dict get $state noise] $gm $gp $temp]
-    return [theory::ratio [lindex $sro::inputs 0] $gp $sro::on_time $temp $noise]
+    return [dict create bound [theory::ratio $input $gp $sro::on_time $temp $noise] inputs $inputs]
+}
+
+# Give every prediction of a design its thermal bound under the area row's Gp cap
+proc sro::bounded {data entry cap} {
+    set quad [dict get $entry design quad]
+    set predictions {}
+    foreach prediction [dict get $entry predictions] {
+        if {[dict get $prediction decays]} {
+            set result [bound $data [dict get $quad type] [dict get $quad fingers] [dict get $prediction corner] \
+                [dict get $prediction temp] [dict get $prediction sa_budget] [dict get $prediction other_loss] $cap]
+            dict set prediction bound [dict get $result bound]
+            dict set prediction bound_inputs [dict get $result inputs]
+        }
+        lappend predictions $prediction
+    }
+    dict set entry predictions $predictions
+    return $entry
 }
 
 # Return the drawn area of a quad, each pair two rows with a dummy at each row end
@@ -1548,6 +1627,44 @@ proc sro::prediction_table {entry} {
         "ON envelope, linear (mV)" "average current (uA)" "release (ns)" "frequency error (%)"} $rows]
 }
 
+# Return the bound's inputs at every point of a design, refusing a point without them
+proc sro::bound_inputs {entry} {
+    set found {}
+    foreach prediction [dict get $entry predictions] {
+        if {![dict exists $prediction bound_inputs]} {
+            error "the prediction at [point_name [dict get $prediction corner] [dict get $prediction temp]] has no thermal bound"
+        }
+        lappend found [dict get $prediction bound_inputs]
+    }
+    return $found
+}
+
+# Say what the thermal bound assumes, with the Gp cap of the area row
+proc sro::bound_text {entry} {
+    set inputs [bound_inputs $entry]
+    set first [lindex $inputs 0]
+    set rows [lmap item $inputs {dict get $item row}]
+    set area [llength [lsearch -all -exact $rows area]]
+    set l [format %.1f [expr {[dict get $first cap_l] * 1e9}]]
+    return "The thermal bound assumes that the SA current goes wholly into Gm and that the inductor takes all of Gm but the other loss of the design (bank, quench-off switches and loop allowance), over a window of the whole [figure [dict get $first window] 1e9 0] ns on-time with the [figure [dict get $first input] 1e6 0] uV input on the tank. The current row gives the SA budget, the [figure [dict get $sro::limits current] 1e6 0] uA limit less the bias and the SR leg's share, spread over the on-time. The area row holds Gp to at most [figure [dict get $first cap_gp] 1e3 3] mS, the Gp of $l nH, because that is the lowest inductance of the study whose design fits the area row of [figure [dict get $sro::limits area] 1 0] um2. Where the budget's Gm less the other loss would pass that cap, the area row binds and the bound takes the lower current that reaches it, with that current's noise factor. The area row binds at $area of the [llength $inputs] points."
+}
+
+# Write the thermal bound's inputs at each point
+proc sro::bound_table {entry} {
+    set rows {}
+    foreach inputs [bound_inputs $entry] prediction [dict get $entry predictions] {
+        lappend rows [list [point_name [dict get $inputs corner] [dict get $inputs temp]] \
+            [figure [dict get $inputs budget] 1e6 1] [figure [dict get $inputs current] 1e6 1] \
+            [figure [dict get $inputs gm] 1e3 3] \
+            "[figure [dict get $inputs cap_gp] 1e3 3] ([format %.1f [expr {[dict get $inputs cap_l] * 1e9}]] nH)" \
+            [figure [dict get $inputs other] 1e6 1] [figure [dict get $inputs gp] 1e3 3] \
+            [figure [dict get $inputs noise] 1 3] [figure [dict get $inputs window] 1e9 0] \
+            [dict get $inputs row] [figure [dict get $prediction bound] 1 2]]
+    }
+    return [table "Thermal bound" {"point" "SA budget (uA)" "SA current (uA)" "Gm (mS)" "Gp cap (mS)" \
+        "other loss (uS)" "Gp (mS)" "F" "window (ns)" "binding row" "bound"} $rows]
+}
+
 # Write the code table at one point: SA-state and free-running frequency of every code
 proc sro::code_table {entry corner temp} {
     set prediction {}
@@ -1748,7 +1865,7 @@ proc sro::report {data study chosen unit halved} {
     set summary [dict get $chosen summary]
     set misses [dict get $chosen misses]
     set lines [list $sro::marker "" "Sizing study" "------------" ""]
-    lappend lines "The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predicts each row at the 15 points. The tables below come from that run. The ratio is the model's, with the noise factor from ngspice .noise of the quad at the SA current and the offset taken over the whole sensitivity curve of the two-step quench. The thermal bound is the ratio that the sized quad would reach if the whole SA budget went into Gm over the whole on-time with the input on the tank." ""
+    lappend lines "The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predicts each row at the 15 points. The tables below come from that run. The ratio is the model's, with the noise factor from ngspice .noise of the quad at the SA current and the offset taken over the whole sensitivity curve of the two-step quench. The thermal bound is the ratio that the sized quad would reach over the whole on-time with the input on the tank, with the inductor's loss as large as the current and area rows allow." ""
     lappend lines [study_table $study]
     set met [expr {[llength $misses] == 0 ? "It meets every row at every point." : "It misses the [join $misses {, }] [expr {[llength $misses] > 1 ? "rows" : "row"}], which stays on the pending list with these figures."}]
     lappend lines "The engine chose $l nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio at half a bank step. $met The worst ratio is [figure [dict get $summary ratio] 1 2] at [dict get $summary ratio_at] with the chosen code's offset and [figure [dict get $summary worst] 1 2] at [dict get $summary worst_at] at half a bank step. The largest average current is [figure [dict get $summary current] 1e6 1] uA at [dict get $summary current_at], and the area is [figure [dict get $summary area] 1 0] um2." ""
@@ -1765,6 +1882,8 @@ proc sro::report {data study chosen unit halved} {
     lappend lines "The engine then sizes the design at $l nH again with each mirror-unit candidate and picks the unit by the rule \"[dict get $unit rule]\". The headroom of a unit is the drain voltage at which it carries 95 % of the current it carries at the reference unit's own drain voltage (VDS = VG), from the sweeps of sizing/bias.tcl. Below the knee, the lvt device's output conductance still costs several per cent for each 0.1 V, so a longer unit holds its current better than a wider one." ""
     lappend lines [unit_table $data $unit]
     lappend lines [prediction_table $chosen]
+    lappend lines [bound_text $chosen] ""
+    lappend lines [bound_table $chosen]
     set over {}
     foreach prediction [dict get $chosen predictions] {
         if {[dict get $prediction envelope] > $sro::envelope_limit} {
@@ -1822,6 +1941,9 @@ proc sro::main {arguments} {
     puts "sizing: studying [llength [dict get $options -inductors]] inductances at [llength [points [dict get $data corners]]] points"
     set study [study $data [dict get $options -inductors]]
     set chosen [choose_inductance $study]
+    set cap [area_cap $study]
+    set chosen [bounded $data $chosen $cap]
+    puts "sizing: the thermal bound holds Gp to [figure [dict get $cap gp] 1e3 3] mS, the Gp of [format %.1f [expr {[dict get $cap l] * 1e9}]] nH, the lowest inductance that fits the area row"
     set unit [size_unit $data $chosen]
     set halved [halved $data $chosen]
     set took [expr {([clock milliseconds] - $begin) / 1000.0}]

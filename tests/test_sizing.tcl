@@ -435,6 +435,118 @@ case "sizing refuses an unknown corner" {
     sizing_refuses [list -limits $limits] "no section 'nokit'"
 }
 
+# Thermal bound: the area row's Gp cap and the binding row
+
+# Return a study entry with an area, or one that gave no design
+proc sizing_fit {nh area} {
+    set entry [dict create l [expr {$nh * 1e-9}]]
+    if {$area eq "none"} {
+        return [dict set entry failure "no bank"]
+    }
+    return [dict merge $entry [dict create summary {} area [dict create total $area]]]
+}
+
+# Return Gp = 1/(Q w0 L) by hand
+proc sizing_gp {nh} {
+    return [expr {1 / (40 * 2 * acos(-1) * 403.5e6 * $nh * 1e-9)}]
+}
+
+case "sizing area cap takes the lowest inductance that fits, both orders" {
+    set study [list [sizing_fit 2.7 none] [sizing_fit 4.7 51546] [sizing_fit 5.6 39722] [sizing_fit 6.8 40450] [sizing_fit 10 38234]]
+    foreach order [list $study [lreverse $study]] {
+        set cap [sro::area_cap $order]
+        puts "      order [lmap entry $order {format %.1f [expr {[dict get $entry l] * 1e9}]}] nH: cap at [format %.1f [expr {[dict get $cap l] * 1e9}]] nH"
+        if {abs([dict get $cap l] - 5.6e-9) > 1e-15} {
+            error "the cap comes from [dict get $cap l] H, expected 5.6 nH"
+        }
+        sizing_near "Gp cap at 5.6 nH" [dict get $cap gp] [sizing_gp 5.6] hand 1e-9 mS 1e3
+    }
+}
+
+case "sizing area cap moves to the next fitting inductance just past the limit from the limits file" {
+    set study [list [sizing_fit 5.6 39722] [sizing_fit 6.8 40450] [sizing_fit 10 38234]]
+    foreach {limit nh} {39722 5.6 39721.9 10} {
+        sro::read_limits [sizing_limits area_$limit [list {max = 40000} "max = $limit"]]
+        set cap [sro::area_cap $study]
+        sro::read_limits signoff/sro.limits.toml
+        puts [format "      area limit %-8s um2: cap at %.1f nH" $limit [expr {[dict get $cap l] * 1e9}]]
+        if {abs([dict get $cap l] - $nh * 1e-9) > 1e-15} {
+            error "with an area limit of $limit um2 the cap comes from [dict get $cap l] H, expected $nh nH"
+        }
+        sizing_near "Gp cap at $nh nH" [dict get $cap gp] [sizing_gp $nh] hand 1e-9 mS 1e3
+    }
+}
+
+case "sizing area cap refuses a study with no fitting design or a garbled area" {
+    expect_error {sro::area_cap [list [sizing_fit 4.7 51546] [sizing_fit 2.7 none]]} "no design of the study fits the area row"
+    expect_error {sro::area_cap {}} "no design of the study fits the area row"
+    expect_error {sro::area_cap [list [sizing_fit 5.6 39722] [sizing_fit 10 lots]]} "the area of the design at 10.0 nH is 'lots'"
+    expect_error {sro::area_cap [list [dict create l 5.6e-9 summary {}]]} "the design at 5.6 nH has no area"
+    expect_error {sro::area_cap [list [dict create l 5.6n summary {} area {total 39722}]]} "an inductance of the study is '5.6n'"
+}
+
+# Return a made-up quad of one finger whose Gm per ampere is 10/V at each grid current
+proc sizing_bound_quad {} {
+    set curves [dict create g {1e-5 1e-4 1e-3 1e-2} c {1e-13 1e-13 1e-13 1e-13} noise {1e-25 1e-24 1e-23 1e-22} \
+        tail {0.3 0.3 0.3 0.3} cm {0.7 0.7 0.7 0.7}]
+    return [dict create quad [dict create currents {1e-6 1e-5 1e-4 1e-3} curves [dict create tt [dict create 27 [dict create made $curves]]]]]
+}
+
+# Return the bound of theory::ratio by hand from Gp, the window, the temperature and the noise factor
+proc sizing_ratio_hand {input gp window temp noise} {
+    return [expr {sqrt($input ** 2 * $gp * $window / (4 * 1.380649e-23 * ($temp + 273.15) * $noise) / 2)}]
+}
+
+# Return the noise factor by hand from the quad's noise density, its Gm and Gp
+proc sizing_noise_hand {density gm gp temp} {
+    set thermal [expr {4 * 1.380649e-23 * ($temp + 273.15)}]
+    return [expr {($density + $thermal * $gm) / ($thermal * $gp)}]
+}
+
+# In one order the budget's Gp lies above the cap and the area row binds, in
+# the other the cap lies above it and the current row binds. Each lands on
+# 100 uA, 1 mS of Gm and 0.9 mS of Gp, so both give one bound.
+case "sizing thermal bound takes the binding row, both orders" {
+    set data [sizing_bound_quad]
+    set hand [sizing_ratio_hand 100e-6 0.9e-3 300e-9 27 [sizing_noise_hand 1e-23 1e-3 0.9e-3 27]]
+    foreach {budget cap_gp row} {1e-3 0.9e-3 area 1e-4 9.9e-3 current} {
+        set result [sro::bound $data made 1 tt 27 $budget 1e-4 [dict create l 5.6e-9 gp $cap_gp]]
+        set inputs [dict get $result inputs]
+        puts [format "      budget %6.1f uA, cap %.2f mS: %-7s row at %.1f uA, Gp %.3f mS, F %.3f, bound %.4f" \
+            [expr {$budget * 1e6}] [expr {$cap_gp * 1e3}] [dict get $inputs row] [expr {[dict get $inputs current] * 1e6}] \
+            [expr {[dict get $inputs gp] * 1e3}] [dict get $inputs noise] [dict get $result bound]]
+        if {[dict get $inputs row] ne $row} {
+            error "with a budget of $budget A and a cap of $cap_gp S the [dict get $inputs row] row binds, expected the $row row"
+        }
+        sizing_near "SA current of the bound" [dict get $inputs current] 1e-4 hand 1e-9 uA 1e6
+        sizing_near "Gp of the bound" [dict get $inputs gp] 0.9e-3 hand 1e-9 mS 1e3
+        sizing_near "bound, $row row" [dict get $result bound] $hand hand 1e-6
+    }
+}
+
+case "sizing thermal bound just past the cap lets the area row bind" {
+    set data [sizing_bound_quad]
+    set cap_gp [expr {0.9e-3 * (1 - 1e-6)}]
+    set inputs [dict get [sro::bound $data made 1 tt 27 1e-4 1e-4 [dict create l 5.6e-9 gp $cap_gp]] inputs]
+    puts [format "      cap 1 ppm below the budget's Gp: %s row at %.6f uA" [dict get $inputs row] [expr {[dict get $inputs current] * 1e6}]]
+    if {[dict get $inputs row] ne "area" || [dict get $inputs current] >= 1e-4} {
+        error "a cap 1 ppm below the budget's Gp gives the [dict get $inputs row] row at [dict get $inputs current] A"
+    }
+}
+
+case "sizing thermal bound refuses a garbled budget, loss or cap" {
+    expect_error {sro::bound [sizing_bound_quad] made 1 tt 27 400u 1e-4 {l 5.6e-9 gp 1e-3}} "the SA budget is '400u'"
+    expect_error {sro::bound [sizing_bound_quad] made 1 tt 27 1e-4 -1e-4 {l 5.6e-9 gp 1e-3}} "the other loss is -1e-4"
+    expect_error {sro::bound [sizing_bound_quad] made 1 tt 27 1e-4 1e-4 {l 5.6e-9}} "has no gp"
+    expect_error {sro::bound [sizing_bound_quad] made 1 tt 27 1e-4 1e-4 "l \{5.6e-9"} "has no gp"
+    expect_error {sro::bound [sizing_bound_quad] made 1 tt 27 1e-4 1e-4 {l 5.6e-9 gp 0}} "the Gp cap is 0"
+}
+
+case "sizing thermal bound table refuses a prediction without the bound" {
+    set entry [dict create predictions [list [dict create corner tt temp 27 decays 1]]]
+    expect_error {sro::bound_table $entry} "the prediction at tt, 27 C has no thermal bound"
+}
+
 # Checks against ngspice at tt, 27 C on one design
 
 set sizing_data [sro::gather build/sizing signoff/sro.limits.toml tables 5]
@@ -600,16 +712,133 @@ case "sizing bank switch pick does not depend on the order of the widths" {
     }
 }
 
+# The 2.7 nH cap lies above the Gp of 300 uA, so the current row binds, and the 12 nH cap below it
 case "sizing thermal bound by hand at tt, 27 C" {
     set quad [dict get $sizing_design quad]
     set budget 300e-6
     set other [expr {[dict get $sizing_design g0s $sizing_point] - [dict get $sizing_tank gp]}]
     set state [sro::quad_state [dict get $sizing_data quad] tt 27 [dict get $quad type] [dict get $quad fingers] $budget]
     set gp [expr {[dict get $state gm] - $other}]
-    set thermal [expr {4 * 1.380649e-23 * 300.15}]
-    set noise [expr {([dict get $state noise] + $thermal * [dict get $state gm]) / ($thermal * $gp)}]
-    set hand [expr {sqrt(100e-6 ** 2 * $gp * 300e-9 / ($thermal * $noise) / 2)}]
-    sizing_near "thermal bound at 300 uA" [sro::bound $sizing_data $sizing_tank [dict get $quad type] [dict get $quad fingers] tt 27 $budget $other] $hand hand 1e-6
+    set hand [sizing_ratio_hand 100e-6 $gp 300e-9 27 [sizing_noise_hand [dict get $state noise] [dict get $state gm] $gp 27]]
+    set cap [dict create l 2.7e-9 gp [sizing_gp 2.7]]
+    set result [sro::bound $sizing_data [dict get $quad type] [dict get $quad fingers] tt 27 $budget $other $cap]
+    if {[dict get $result inputs row] ne "current"} {
+        error "the cap of 2.7 nH lets the [dict get $result inputs row] row bind at 300 uA"
+    }
+    sizing_near "thermal bound at 300 uA" [dict get $result bound] $hand hand 1e-6
+
+    set cap [dict create l 12e-9 gp [sizing_gp 12]]
+    set result [sro::bound $sizing_data [dict get $quad type] [dict get $quad fingers] tt 27 $budget $other $cap]
+    set inputs [dict get $result inputs]
+    if {[dict get $inputs row] ne "area" || [dict get $inputs current] >= $budget} {
+        error "the cap of 12 nH lets the [dict get $inputs row] row bind at [dict get $inputs current] A"
+    }
+    set state [sro::quad_state [dict get $sizing_data quad] tt 27 [dict get $quad type] [dict get $quad fingers] [dict get $inputs current]]
+    sizing_near "Gm at the 12 nH cap" [dict get $state gm] [expr {[sizing_gp 12] + $other}] "Gp + other" 1e-6 mS 1e3
+    set hand [sizing_ratio_hand 100e-6 [sizing_gp 12] 300e-9 27 [sizing_noise_hand [dict get $state noise] [dict get $state gm] [sizing_gp 12] 27]]
+    sizing_near "thermal bound under the 12 nH cap" [dict get $result bound] $hand hand 1e-6
+}
+
+# Return the sizes file's cycle, tank and the bound with its inputs at one point
+proc sizing_printed_bound {path corner temp} {
+    set sizes {}
+    foreach line [split [kit::read_file $path "sizes file"] \n] {
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {![string is list $line] || [llength $line] != 2} {
+            error "$path holds a garbled line '[string range $line 0 40]'"
+        }
+        dict set sizes {*}$line
+    }
+    foreach key {predictions cycle q f0} {
+        if {![dict exists $sizes $key]} {
+            error "$path has no $key"
+        }
+    }
+    foreach prediction [dict get $sizes predictions] {
+        if {[dict get $prediction corner] eq $corner && [dict get $prediction temp] == $temp} {
+            foreach key {bound bound_inputs} {
+                if {![dict exists $prediction $key]} {
+                    error "$path gives no $key at $corner, $temp C"
+                }
+            }
+            return [dict create cycle [dict get $sizes cycle] q [dict get $sizes q] f0 [dict get $sizes f0] \
+                bound [dict get $prediction bound] inputs [dict get $prediction bound_inputs]]
+        }
+    }
+    error "$path has no prediction at $corner, $temp C"
+}
+
+# The chosen design's printed bound at tt, 27 C against theory::ratio's formula from its printed inputs
+case "sizing printed thermal bound at tt, 27 C by hand from its inputs" {
+    set printed [sizing_printed_bound build/sizing/sro.dict tt 27]
+    set inputs [dict get $printed inputs]
+    dict for {key value} $inputs {
+        if {$key ni {type corner row}} {
+            theory::number "the printed $key" $value
+        }
+    }
+    puts "      printed: [dict get $inputs row] row, budget [format %.1f [expr {[dict get $inputs budget] * 1e6}]] uA,\
+        current [format %.1f [expr {[dict get $inputs current] * 1e6}]] uA, cap [format %.3f [expr {[dict get $inputs cap_gp] * 1e3}]] mS\
+        at [format %.1f [expr {[dict get $inputs cap_l] * 1e9}]] nH, other [format %.1f [expr {[dict get $inputs other] * 1e6}]] uS"
+    if {[dict get $inputs temp] != 27 || [dict get $inputs corner] ne "tt"} {
+        error "the bound at tt, 27 C was taken at [dict get $inputs corner], [dict get $inputs temp] C"
+    }
+    if {[dict get $inputs window] != [dict get $printed cycle on_time] || [dict get $inputs input] != 100e-6} {
+        error "the bound takes a window of [dict get $inputs window] s and an input of [dict get $inputs input] V"
+    }
+    set cap_gp [expr {1 / ([dict get $printed q] * 2 * acos(-1) * [dict get $printed f0] * [dict get $inputs cap_l])}]
+    sizing_near "Gp cap" [dict get $inputs cap_gp] $cap_gp "1/(Q w0 L)" 1e-9 mS 1e3
+
+    # the row by hand from the quad's Gm at the budget
+    set quad [sro::quad_state [dict get $sizing_data quad] tt 27 [dict get $inputs type] [dict get $inputs fingers] [dict get $inputs budget]]
+    set row [expr {[dict get $quad gm] - [dict get $inputs other] > $cap_gp ? "area" : "current"}]
+    puts [format "      Gm at the budget less the other loss %.3f mS against the cap %.3f mS: %s row" \
+        [expr {([dict get $quad gm] - [dict get $inputs other]) * 1e3}] [expr {$cap_gp * 1e3}] $row]
+    if {[dict get $inputs row] ne $row} {
+        error "the printed row is [dict get $inputs row], by hand the $row row binds"
+    }
+    if {$row eq "area"} {
+        set gp $cap_gp
+        if {[dict get $inputs current] >= [dict get $inputs budget]} {
+            error "the area row binds at [dict get $inputs current] A, not below the budget of [dict get $inputs budget] A"
+        }
+    } else {
+        set gp [expr {[dict get $inputs gm] - [dict get $inputs other]}]
+        sizing_near "SA current of the bound" [dict get $inputs current] [dict get $inputs budget] budget 1e-9 uA 1e6
+    }
+    sizing_near "Gp of the bound" [dict get $inputs gp] $gp hand 1e-6 mS 1e3
+
+    # Gm and F of the quad at the printed current
+    set state [sro::quad_state [dict get $sizing_data quad] tt 27 [dict get $inputs type] [dict get $inputs fingers] [dict get $inputs current]]
+    sizing_near "Gm at the bound's current" [dict get $inputs gm] [dict get $state gm] tables 1e-9 mS 1e3
+    if {$row eq "area"} {
+        sizing_near "Gm against Gp cap + other" [dict get $inputs gm] [expr {$cap_gp + [dict get $inputs other]}] hand 1e-6 mS 1e3
+    }
+    set noise [sizing_noise_hand [dict get $state noise] [dict get $state gm] $gp 27]
+    sizing_near "noise factor of the bound" [dict get $inputs noise] $noise hand 1e-6
+    set hand [sizing_ratio_hand [dict get $inputs input] $gp [dict get $inputs window] 27 $noise]
+    sizing_near "printed thermal bound" [dict get $printed bound] $hand hand 1e-6
+}
+
+case "sizing printed thermal bound refuses a sizes file without its inputs" {
+    set text [kit::read_file build/sizing/sro.dict "sizes file"]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "predictions"} {
+            set predictions [lmap prediction [lindex $line 1] {
+                expr {[dict get $prediction corner] eq "tt" && [dict get $prediction temp] == 27 ? [dict remove $prediction bound_inputs] : $prediction}
+            }]
+            set line [list predictions $predictions]
+        }
+        lappend lines $line
+    }
+    set path [file join $sizing_scratch no_inputs.dict]
+    kit::write_file $path [join $lines \n]
+    expect_error {sizing_printed_bound $path tt 27} "gives no bound_inputs at tt, 27 C"
+    kit::write_file $path "predictions \{"
+    expect_error {sizing_printed_bound $path tt 27} "holds a garbled line 'predictions \{'"
 }
 
 # Release: the tank kicked to about 0.3 V with the quench-off switches on and the tail off
