@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``sro_core`` went through several reviews. The first found the fifteen cases numbered 1 to 15 below, and the plan now carries a fix for each. The second, R1 to R3, came later and was worked on with the leaf cells. A schematic probe of the quad on the tank then found P1 to P3, and a review of the revised plan found Q1 to Q3. The sizing study found S1 to S5, of which S2 to S4 are listed here, and a third review found V1 to V5, of which V1, V4 and V5 are listed here. For each case the table gives the failing case, how badly it hurts, the fix or the reason for none, and the test or run that covers it. Where that test does not exist yet, the table names the step of the plan that adds it, and signoff/pending holds the part or row that it will close.
+The plan of ``sro_core`` went through several reviews. The first found the fifteen cases numbered 1 to 15 below, and the plan now carries a fix for each. The second, R1 to R3, came later and was worked on with the leaf cells. A schematic probe of the quad on the tank then found P1 to P3, and a review of the revised plan found Q1 to Q3. The sizing study found S1 to S5, and a third review found V1 to V5, of which V1 and V3 to V5 are listed here. For each case the table gives the failing case, how badly it hurts, the fix or the reason for none, and the test or run that covers it. Where that test does not exist yet, the table names the step of the plan that adds it, and signoff/pending holds the part or row that it will close.
 
 The steps of the plan are: 1 leaf cells, 2 gm/ID tables, 3 sizing engine, 4 netlist and schematic-level benches, 5 tiler and ring check, 6 sign-off of the extracted layout with the faults, 7 model proof, 8 views and datasheet, 9 corner crossings and mismatch, 10 the monitor.
 
@@ -21,7 +21,7 @@ First review
      - The off-time hold kept the tank at VDD - VSGp, so every quad pfet went on carrying current in the off-time (about 163 uA average at tt from the off-time alone).
      - blocks current
      - Pfet switches tie both tank pins to VDD in the off-time and in power-down, which cuts off the whole quad. The common-mode reference is gone.
-     - The netlist holds both tank pins at VDD through the quench-off switches while QON is low, and its tail switch cuts every mirror leg. tests/test_bench_startup.tcl (cases "startup quad off with QUENCH low") reads each quad device's drain current with QUENCH low at tt, 27 C, fs, 125 C and ff, 125 C: at most 59 nA (an nfet at ff, 125 C), 0.033 % of its current at the kept code, against a bound of 1 %. regen.iavg_ua at every corner comes with the regeneration bench and is not run yet.
+     - The netlist holds both tank pins at VDD through the quench-off switches while QON is low, and its tail switch cuts every mirror leg. tests/test_bench_startup.tcl (cases "startup quad off with QUENCH low") reads each quad device's drain current with QUENCH low at tt, 27 C, fs, 125 C and ff, 125 C: at most 59 nA (an nfet at ff, 125 C), 0.033 % of its current at the kept code, against a bound of 1 %. The regeneration bench averages the VDD current over a whole quench period at every point: 74.6 to 158.4 uA at schematic level, over the row at fs and ff, 125 C (doc/sensitivity.rst).
    * - 2
      - Mid-rail quench-off switches had -0.33 to +0.27 V of overdrive over the corners, and the tank alone needs about 200 ns to fall to 1 mV.
      - blocks release
@@ -31,17 +31,17 @@ First review
      - The gain-loop search ran on a symmetric netlist with no input, so every code seemed to decay and TRIM ended at 15, about 35 % above critical.
      - blocks sensitivity
      - A fixed differential pulse at QUENCH rise, the envelope compared at two times in the SA window, a start at the predicted code, at most 15 steps, and a failing figure when no code decays.
-     - A bench test with one case above and one below critical, and the kept code against the engine's critical current at tt (step 4). Not run yet.
+     - The regeneration bench (bench/regen.tcl) pulses the tank by 1 mV x C at QUENCH rise, compares the envelope at 80 and 190 ns, starts at the engine's code, steps one code a cycle for at most 15 steps, and prints ratios of 0 when no code decays. tests/test_bench_regen.tcl runs the search at tt, 27 C from TRIM 15, above critical, and from TRIM 0, below it: both keep TRIM 4, as the search from the engine's TRIM 5 does, and the kept code's band of 202.2 to 220.2 uA centres 7.9 % below the engine's critical current of 229.3 uA. The search rule is also held on made-up envelopes from either side, at both ends of the range and at the step limit.
    * - 4
      - A ratio read from two OFF cycles has four degrees of freedom, so a true ratio of 12 fails one of 15 points with probability 0.97, and trnoise changes between runs.
      - breaks sign-off
      - The ratio is computed from noiseless impulse responses weighted by the .noise density; a seeded trrandom run over at least 50 OFF cycles confirms it at tt, 27 C; the noise-sizing check runs trnoise beside trrandom.
-     - The confirmation run against the computed ratio and a repeat run that agrees to the last digit (step 4). Not run yet.
+     - The regeneration bench computes OFF from its kicked and impulse runs and S from .noise (doc/sensitivity.rst). tests/test_regen_confirm.tcl injects a seeded trrandom current of density S over 50 OFF and 10 ON on-times at tt, 27 C and reads 6.83 against the computed 5.47, within its bound of 2.22 (three standard errors), and a repeat in a second ngspice process prints the same 20 figures. Its OFF envelope has come out 9.5 to 17 % below the computed one in each of three runs, which stays an open question (doc/sensitivity.rst). The noise-sizing check runs trnoise beside trrandom (case 14).
    * - 5
      - The input current was calibrated in a state the block never reaches, which gives at least 1.4 times the input that 100 uV needs.
      - passes sensitivity with too much input
      - The input is 100 uV x Gp of the stated inductor, with no calibration run.
-     - A hand calculation of the injected current in the bench's test (step 4). Not run yet.
+     - tests/test_bench_regen.tcl (case regen_input_current_by_hand) holds the input at 176.088 nA against 176.087 nA by hand, 100 uV / (40 x 2 pi x 403.5 MHz x 5.6 nH), and at 52.826 nA for 30 uV, and finds both amplitudes in the bench's deck.
    * - 6
      - The startup figure read the tail reference through a device probe, which the extracted netlist renumbers, so every run would be void.
      - breaks sign-off of startup
@@ -56,12 +56,12 @@ First review
      - At 125 C the plan's 4.7 nH gives a ratio of about 8.6 with an SA leg of 103 uA instead of 90 uA, and 3.3 nH reaches 10 only over area and current.
      - blocks sensitivity or current
      - The L study runs at 125 C with every loss and the frequency offset, the budget is split from the 125 C numbers, the quad sits near an inversion coefficient of 0.2, and the fixed array may stack cap_mim_m3_2. A row out of reach after three recorded attempts stays printed as unmet.
-     - The thesis model (sizing/theory.tcl) gives 9.65 at 4.7 nH, 27 C with F = 1.7 over 250 ns, and 7.20 at 125 C with the probe's F of 2.3. The engine's L study (doc/sizing.rst, make sizing) runs all 15 points with every loss, a loop-resistance allowance of 20 mohm and the offset. No inductance reaches a ratio of 10 at every point: the worst ratio at half a bank step falls from 5.46 at 3.3 nH to 2.85 at 12 nH, always at fs, 125 C, and 2.7 nH gives no bank. The engine keeps 5.6 nH, which holds the current row (143.3 uA) and the area estimate (39722 um2), with a worst ratio of 4.60 at the chosen offset and 4.14 at half a step, both at fs, 125 C. 10 nH and 12 nH also hold both rows, with worst ratios of 2.94 and 2.85 at half a step, and 6.8 and 8.2 nH miss the area estimate by 1.1 and 2.2 %. regen.ratio_100u and regen.iavg_ua at 125 C come with the regeneration bench and are not run yet.
+     - The thesis model (sizing/theory.tcl) gives 9.65 at 4.7 nH, 27 C with F = 1.7 over 250 ns, and 7.20 at 125 C with the probe's F of 2.3. The engine's L study (doc/sizing.rst, make sizing) runs all 15 points with every loss, a loop-resistance allowance of 20 mohm and the offset. No inductance reaches a ratio of 10 at every point: the worst ratio at half a bank step falls from 5.46 at 3.3 nH to 2.85 at 12 nH, always at fs, 125 C, and 2.7 nH gives no bank. The engine keeps 5.6 nH, which holds the current row (143.3 uA) and the area estimate (39722 um2), with a worst ratio of 4.60 at the chosen offset and 4.14 at half a step, both at fs, 125 C. 10 nH and 12 nH also hold both rows, with worst ratios of 2.94 and 2.85 at half a step, and 6.8 and 8.2 nH miss the area estimate by 1.1 and 2.2 %. Measured at schematic level (attempt 1, doc/sensitivity.rst), the ratio at 125 C is 2.20 (sf) to 6.04 (fs) and the current 111.9 to 158.4 uA, over the row at fs and ff.
    * - 9
      - The 4-bit bank steps about 0.8 % in frequency, so the input can sit 1.6 MHz off the tank, which cuts the signal to about 0.76 over a 250 ns window.
      - blocks sensitivity at some corners
      - The engine's ratio includes sinc(pi df T), the bench picks the code as a frequency-locked loop would and drives 403.5 MHz, and the bank's off-capacitance is kept low.
-     - The model's offset loss over the whole two-step sensitivity curve is larger than sinc(pi df T) over the SA window (case "theory review figures" of tests/test_theory.tcl: 0.705 against 0.757 at 1.6 MHz). The engine takes the offset from the whole curve and ranks the inductances by the ratio at half a bank step. At 5.6 nH the chosen code sits up to 1.56 MHz off (fs, 125 C) and half a step is 1.45 to 1.84 MHz, so the ratio at tt, 27 C is 7.41 at the chosen offset and 5.70 at half a step. The bank bench's SA-state pick at every point is in place (bank.sa_code); the regeneration bench against the engine at the worst-offset corner is not run yet.
+     - The model's offset loss over the whole two-step sensitivity curve is larger than sinc(pi df T) over the SA window (case "theory review figures" of tests/test_theory.tcl: 0.705 against 0.757 at 1.6 MHz). The engine takes the offset from the whole curve and ranks the inductances by the ratio at half a bank step. At 5.6 nH the chosen code sits up to 1.56 MHz off (fs, 125 C) and half a step is 1.45 to 1.84 MHz, so the ratio at tt, 27 C is 7.41 at the chosen offset and 5.70 at half a step. The regeneration bench picks the code by its SA-state resonance at the kept TRIM at every point. At fs, 125 C, the engine's worst point, it picks code 0 at 404.915 MHz, 0.35 % above 403.5 MHz, and measures 6.04 against the engine's 4.60 (doc/sensitivity.rst).
    * - 10
      - The sign-off load with unmerged unit fingers was estimated at 58 to 136 minutes on 2 cores, against 60.
      - breaks CI
@@ -71,7 +71,7 @@ First review
      - A halved quad loses about 18 % of gm/ID, and the gain loop can restore the SA level by raising TRIM, so the fault may catch nothing.
      - breaks the faults check
      - The design is not narrowed. The engine predicts at which corners the halved quad fails, and if none, the fault stays listed as a miss with that reason.
-     - The engine predicts the halved quad at every point (doc/sizing.rst, table "Halved quad"). The sized design already misses the sensitivity row at all 15 points, so the fault cannot show as a catch of that row. The halved quad also takes half the quad's capacitance off the tank, which at the ff and sf corners (MIM low) moves the tank beyond the bank and drops the ratio to 0.85 to 1.38. The fault stays on the pending list as part:fault:gm_width_halved.
+     - The engine predicts the halved quad at every point (doc/sizing.rst, table "Halved quad"). The sized design already misses the sensitivity row at all 15 points, so the fault cannot show as a catch of that row. The halved quad also takes half the quad's capacitance off the tank, which at the ff and sf corners (MIM low) moves the tank beyond the bank and drops the ratio to 0.85 to 1.38. The fault entry gm_width_halved (tests/faults/gm_width_halved.patch halves the fingers in the sizes file that sizing/sro.tcl writes, and `make netlist` rebuilds the netlist from it) runs the sensitivity row at the 15 points. The intact design misses the row at all 15, so signoff counts no catch, and the fault stays on signoff/pending as sro:faults:gm_width_halved with both designs' ratios: 0.15 (ff, 125 C) to 7.91 (tt, -40 C) for the halved quad, and 2.20 (sf, 125 C) to 9.22 (sf, -40 C) for the intact one. The halved quad reads higher than the intact one at tt, -40, 27 and 125 C.
    * - 12
      - Metal between the two tank rails could crash the frequency bench, which is no catch, and a short inside one unit moves the bank by one step only.
      - breaks the faults check
@@ -86,7 +86,7 @@ First review
      - The noise-sizing check on a 0.5 us record has about 30 % sampling error against its 20 % tolerance.
      - makes the check meaningless
      - The check runs for at least 10 us.
-     - The noise-sizing test (step 4). Listed as part:bench:noise_check.
+     - bench/noise_check.tcl holds the block at TRIM 0 with QUENCH high, five codes below the kept code at tt, 27 C, where the tank decays at 1.4e7 /s, and runs a trnoise and a trrandom source sized from S over 20 us each, in two ngspice processes side by side. The sampling error of each variance is then 6 %, and at 10 us (8.5 %) trnoise, which draws a new record every run, would miss 20 % in about one run in fifty. tests/test_noise_check.tcl reads 0.867 (trnoise) and 0.859 (trrandom) of the .noise integral at tt, 27 C, and holds the sizing, the variance, the integral and the 20 % judgement against hand figures.
    * - 15
      - The plan's shares were wrong: the SA leg takes 70 % of the current at 125 C, and MIM about 80 % of the core.
      - degrades margin
@@ -119,7 +119,7 @@ Second review
      - At QUENCH rise the tank common mode falls about 0.5 V into up to 32 pF of bank MIM. Stiff VSS holds cost the tail about 16 pC (50 ns of the SA window at 310 uA); weak ones let the on-units' switch nodes fall to about -0.5 V and forward-bias their junctions, every cycle.
      - costs sensitivity, risks junction forward bias
      - The gate of mim_unit's VSS hold devices is its own port, HOLD, apart from the switch gate EN, so the bank can turn the VSS holds off while QUENCH is low and the capacitors keep their on-state charge between cycles. The settling is budgeted with the whole bank on.
-     - The netlist gates each bank bit's HOLD by QON, a transmission gate from CODE[k] that is pulled to VSS while QUENCH is low or PD is high, so the holds are off in the off-time and the bank keeps its charge. HOLD0 follows QON within 2.2 ns at fs, 125 C and 2.0 ns at ss, -40 C (tests/test_netlist.tcl). The engine's settling budget and the settling run of tests/test_sizing.tcl are as before: 0.7 to 9.6 ns at 5.6 nH, and at tt, 27 C two quench cycles of the 6.8 nH test design settle in 4.7 ns against the engine's 6.1 ns with the switch nodes at -0.048 V or above, while holds left on let them dip to -0.251 V. The tiler (step 5) is not built yet.
+     - The netlist gates each bank bit's HOLD by QON, a transmission gate from CODE[k] that is pulled to VSS while QUENCH is low or PD is high, so the holds are off in the off-time and the bank keeps its charge. HOLD0 follows QON within 2.2 ns at fs, 125 C and 2.0 ns at ss, -40 C (tests/test_netlist.tcl). The engine's settling budget and the settling run of tests/test_sizing.tcl are as before: 0.7 to 9.6 ns at 5.6 nH, and at tt, 27 C two quench cycles of the 6.8 nH test design settle in 4.7 ns against the engine's 6.1 ns with the switch nodes at -0.048 V or above, while holds left on let them dip to -0.251 V. The tiler (step 5) is not built yet. The regeneration bench found the other side of this choice: with QUENCH low an on-unit's switch nodes float, so after power-down or a long pause they sit near VDD and the first on-time sees an open bank for about 80 ns (the kicked tank rang at 425 MHz for its first 25 ns at tt, 27 C in a probe outside the repository). In periodic operation each on-time's holds bring the nodes back down, and the bench starts every on-time from that periodic charge (doc/sensitivity.rst). Whether the block may need a first cycle after PD before it receives is a question for attempt 2.
 
 Probe of the quad on the tank
 -----------------------------
@@ -142,7 +142,7 @@ Probe of the quad on the tank
      - F - 1 = 1/(4 Vt Gm/I) held to about 10 % (F about 2.3 at 125 C), so the ratio at 125 C is at most about 9 within 150 uA at zero offset (3.3 nH) and about 6.7 at the worst offset.
      - the sensitivity row at 125 C is likely out of reach
      - The engine prints the thermal bound beside each prediction, and the measurement definitions are not changed. A row out of reach after three recorded attempts stays printed as unmet with its best figure.
-     - The engine's F from .noise of the quad is 1.97 to 2.89 at 5.6 nH, and agrees with a .noise of the tank as built within 1.3 % at tt, 27 C. The thermal bound of the sized quad within the current row is 6.8 to 9.2 at 125 C and below 10 at every 125 C point, and up to 15.4 at -40 C. The prediction is 0.51 to 0.84 of the bound. regen.ratio_100u at 125 C (step 6) is not run yet.
+     - The engine's F from .noise of the quad is 1.97 to 2.89 at 5.6 nH, and agrees with a .noise of the tank as built within 1.3 % at tt, 27 C. The thermal bound of the sized quad within the current row is 6.8 to 9.2 at 125 C and below 10 at every 125 C point, and up to 15.4 at -40 C. The prediction is 0.51 to 0.84 of the bound. regen.ratio_100u at 125 C is 2.20 to 6.04 at schematic level (attempt 1, doc/sensitivity.rst).
    * - P3
      - At ss, -40 C the tail node sat at 0.01 to 0.09 V at the critical current, which leaves no room for a saturated tail.
      - blocks function at ss, -40 C
@@ -165,12 +165,12 @@ Review of the revised plan
      - At the fast-pfet corners at 125 C the pfet's VSD = VSG falls to 0.06 to 0.26 V, and the critical current at 3.3 nH is 556 to 868 uA depending on width, so the SA leg alone averages over 150 uA. A wider pfet helps the tail at ss, -40 C and makes this worse.
      - blocks current at fast hot corners, and sensitivity
      - The engine studies the quad over a grid of pfet and nfet widths at all 15 points, reports the best fixed width and the best width per point, and takes the lower bound on L from the current row at the fast hot corners.
-     - The engine studies 144 quads at all 15 points. At 5.6 nH the fixed quad is 256 um of pfet and 1024 um of nfet at L = 0.5 um. The current row bounds L from below at 5.6 nH (143.3 uA there, 169.5 uA at 4.7 nH). regen.iavg_ua at fs and ff, 125 C comes with the regeneration bench and is not run yet.
+     - The engine studies 144 quads at all 15 points. At 5.6 nH the fixed quad is 256 um of pfet and 1024 um of nfet at L = 0.5 um. The current row bounds L from below at 5.6 nH (143.3 uA there, 169.5 uA at 4.7 nH). The regeneration bench measures 158.4 uA at fs and 155.4 uA at ff, 125 C, both over the row (doc/sensitivity.rst).
    * - Q2
      - The SA-state resonance sits 0.3 to 0.4 % above the free-running frequency at the SR current, so a code picked by the free-running frequency leaves the SA resonance 1.1 to 1.7 MHz off the input.
      - blocks sensitivity
      - The regeneration bench picks the code by the SA-state resonance, and the engine predicts both frequencies and their shift for every code.
-     - The engine predicts both frequencies of every code at every point (build/sizing/sro.dict and the code table of doc/sizing.rst). At 5.6 nH the shift is 0.11 to 0.27 %. The bank bench prints the SA-state resonance of the code closest to 403.5 MHz (bank.sa_code, bank.f_sa_mhz) from kicked runs at 100 points per period or more, and tests/test_bench_bank.tcl holds both of code 7's frequencies at tt, 27 C against the engine within 0.2 % (free-running 402.253 MHz against 402.424 MHz, SA state 403.103 MHz against 403.180 MHz). At the 15 points every candidate lies within 0.092 % of the engine for its code. At sf, 27 C the bench's SA pick is code 15 and the engine's 14, about half a step either side of 403.5 MHz.
+     - The engine predicts both frequencies of every code at every point (build/sizing/sro.dict and the code table of doc/sizing.rst). At 5.6 nH the shift is 0.11 to 0.27 %. The bank bench prints the SA-state resonance of the code closest to 403.5 MHz (bank.sa_code, bank.f_sa_mhz) from kicked runs at 100 points per period or more, and tests/test_bench_bank.tcl holds both of code 7's frequencies at tt, 27 C against the engine within 0.2 % (free-running 402.253 MHz against 402.424 MHz, SA state 403.103 MHz against 403.180 MHz). At the 15 points every candidate lies within 0.092 % of the engine for its code. At sf, 27 C the bench's SA pick is code 15 and the engine's 14, about half a step either side of 403.5 MHz. The regeneration bench makes the same pick at the kept TRIM and prints it (regen.code, regen.f_sa_mhz): code 15 at 402.183 MHz at sf, 27 C and sf, 125 C, and the engine's code at the other 13 points.
    * - Q3
      - With unmerged unit fingers and about twelve impulse runs a point, the extracted regeneration bench costs 2.3 to 5.3 hours on 2 cores.
      - breaks CI
@@ -180,7 +180,7 @@ Review of the revised plan
 Findings of the sizing study
 ----------------------------
 
-The sizing study at all 15 points and its review found S1 to S5. S1 and S5 are worked with the sensitivity row in the next step.
+The sizing study at all 15 points and its review found S1 to S5.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +191,11 @@ The sizing study at all 15 points and its review found S1 to S5. S1 and S5 are w
      - severity
      - fix
      - covered by
+   * - S1
+     - The area row bounds the tank capacitance near 28 pF, because each farad of bank costs four in MIM and the MIM spread makes the bank a quarter of C. With Q = 40, Gp is then near 1.76 mS, the ratio at 27 C is at most about 9.4 even with F = 1.7 over 280 ns, and the engine's bound let L fall at no area cost.
+     - the sensitivity row is out of reach at 27 C and 125 C with this capacitance density
+     - The engine's bound holds the area row as well as the current row. The row is worked in three recorded attempts, and Q stays at its stated 40.
+     - The engine holds Gp in its bound to 1.761 mS, the Gp of 5.6 nH, the lowest inductance of the study that fits 40000 um2, and the area row binds at all 15 points: 6.29 (ff, 125 C) to 9.76 (ss, -40 C), against 6.44 to 14.98 before (doc/sizing.rst, table "Thermal bound"). tests/test_sizing.tcl holds the binding row in both orders, the area limit just past the 5.6 nH design, and the tt, 27 C bound against a hand calculation from its printed inputs (8.082). Attempt 1 is measured at all 15 points in doc/sensitivity.rst; attempts 2 and 3 are not run yet.
    * - S2
      - The startup row read the VDD current with QUENCH low, which is the reference's alone and settles at 0.16 us, while the gate of the loaded mirror takes about 0.5 us, so a block could pass with its tail not ready.
      - breaks the startup row's meaning
@@ -205,7 +210,12 @@ The sizing study at all 15 points and its review found S1 to S5. S1 and S5 are w
      - The tail node sat at 0.126 V at ss, -40 C against the 0.280 V that the drawn 2 um by 1 um mirror unit needs at 2 uA, so the tail leaves saturation at the cold slow corner.
      - degrades sensitivity and the gain loop at ss, -40 C
      - The engine sizes the mirror unit for headroom at every point and the leaf cell follows.
-     - The engine sizes the chosen design again with ten mirror units from 2 um by 0.5 um to 8 um by 4 um, drawn in Magic for their area, and reports each one's margins (doc/sizing.rst, table "Mirror-unit candidates"). Only the drawn unit fits the area row at 5.6 nH, so it stays, and the tail sits 267 mV below its headroom at the SR current at sf, -40 C and below it at the SA current at five points. Longer units hold their current better, because below the knee the lvt device's output conductance costs several per cent for each 0.1 V: the best, 4 um by 4 um, still leaves the tail 25 mV below at the SA and 78 mV below at the SR current at ss, -40 C, and takes 49657 um2. The case sizing_tail_headroom of tests/test_sizing.tcl fails with these figures and is listed as a miss.
+     - The engine sizes the chosen design again with ten mirror units from 2 um by 0.5 um to 8 um by 4 um, drawn in Magic for their area, and reports each one's margins (doc/sizing.rst, table "Mirror-unit candidates"). Only the drawn unit fits the area row at 5.6 nH, so it stays, and the tail sits 267 mV below its headroom at the SR current at sf, -40 C and below it at the SA current at five points. Longer units hold their current better, because below the knee the lvt device's output conductance costs several per cent for each 0.1 V: the best, 4 um by 4 um, still leaves the tail 25 mV below at the SA and 78 mV below at the SR current at ss, -40 C, and takes 49657 um2. The case sizing_tail_headroom of tests/test_sizing.tcl fails with these figures and is listed as a miss. The regeneration bench shows the cost at ss, -40 C: the ON envelope there ends at 2.0 mV against 18.4 mV at tt, 27 C (doc/sensitivity.rst).
+   * - S5
+     - While the intact design misses the sensitivity row at every point, the halved quad has nothing to flip, and a fault entry would read as caught.
+     - makes the fault meaningless
+     - signoff counts a catch only where the item passes without the fault, so the fault item stays open with the ratios of both designs, and the design is not narrowed for it.
+     - The fault entry gm_width_halved runs, and signoff reports "spec:sensitivity fails without the fault too, so it can catch nothing". The item stays on signoff/pending with both designs' ratios (case 11).
 
 Review of the revised plan (third round)
 ----------------------------------------
@@ -224,6 +234,11 @@ Review of the revised plan (third round)
      - blocks current after extraction
      - A loop-resistance allowance in the engine's G0, the fixed array next to the pins, tank straps as parallel metal4 and metal5 plates, full contact arrays, and the extracted passive tank's decay held against the engine's G0.
      - The engine carries 20 mohm in every G0, which adds 99.2 uS at 5.6 nH (5.6 % of Gp), and doc/sizing.rst states it for the tiler to meet. With it the largest predicted current is 143.3 uA at ff, 125 C, against 139.8 uA without (case "sizing loop allowance by hand" of tests/test_sizing.tcl holds r / (w0 L)^2). The extracted passive-tank decay comes with the tiler (step 5).
+   * - V3
+     - A stacked fixed array with its metal3 plate on one pin puts about 70 fF more on that pin, and the common-mode fall at QUENCH rise then kicks the tank by 56 to 140 uV, as much as the input builds, and corrupts the kicked run.
+     - blocks sensitivity after extraction
+     - The fixed array in mirrored halves, a layout check of the two pins' extracted capacitance to VSS, the engine's kick from the extracted imbalance, and a bench that subtracts the no-input run before it takes envelopes and keeps D in OFF.
+     - The netlist writes the fixed array in mirrored halves: each pin takes the same terminal of one cap_mim_m3_1 group and of one cap_mim_m3_2 group (XF1 to XF4). The regeneration bench subtracts the no-input run from its kicked and impulse runs and keeps that run's end envelope as D in OFF: D stays below 0.001 mV at the 15 points of the symmetric schematic, and reaches 15.5 mV over the 30 mismatch samples at tt, 27 C, where device mismatch alone kicks the tank and sets OFF (doc/sensitivity.rst). The impulse checks agree with the kicked curve within 2.52 % at all 45 runs. The pin-balance check and the engine's kick from the extracted imbalance come with the tiler (step 5).
    * - V4
      - At 30 points per RF period an oscillating tank runs 0.363 % slow, so a code truly 1.19 % off would read 0.83 % and pass.
      - breaks the frequency row and the model proof

@@ -92,7 +92,7 @@ A bank unit's holds pull its switch nodes to VSS only while QUENCH is high, so t
 The benches
 -----------
 
-The bank, release and startup benches are Tcl command benches in bench/, which signoff runs at every corner and at -40, 27 and 125 C on the netlist of sro_core: the schematic now, the extracted layout later. Each writes one deck on signoff's header and netlist, runs every simulation of its point in that one ngspice process with one thread, and prints its figures as ``name = value``. The off-chip inductor of the stated tank (L and Rs = w0 L / Q) and the sources are the bench's own. A bench reads the engine's kept TRIM code and codes from netlist/sro_core.points, and counts its runs in RF periods. When the tank does not oscillate or the reference does not start, a bench prints a failing figure and exits 0. It exits non-zero only when a simulation fails or an input is missing or garbled.
+The bank, release, startup and regeneration benches are Tcl command benches in bench/, which signoff runs at every corner and at -40, 27 and 125 C on the netlist of sro_core: the schematic now, the extracted layout later. Each writes one deck on signoff's header and netlist, runs every simulation of its point in that one ngspice process with one thread, and prints its figures as ``name = value``. The off-chip inductor of the stated tank (L and Rs = w0 L / Q) and the sources are the bench's own. A bench reads the engine's kept TRIM code and codes from netlist/sro_core.points, and counts its runs in RF periods. When the tank does not oscillate or the reference does not start, a bench prints a failing figure and exits 0. It exits non-zero only when a simulation fails or an input is missing or garbled.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +114,10 @@ The bank, release and startup benches are Tcl command benches in bench/, which s
      - QUENCH high, REGEN low, TRIM 0, a resistor of 2 w0 L across the pins: the op with PD low (nodeset on GATE) and with QUENCH low, then a run with PD falling and one with VDD ramping in 100 ns, each 1000 RF periods at 2 points a period with Gear integration. The VDD current is integrated over each whole RF period.
      - t_ready_us (the larger of the two runs' times), t_pd_us, t_vdd_us, i_op_ua and the settled currents
      - 1000 when a run settles more than 5 % from the conducting-state op, when the op is not conducting (the SA leg carries less than half its current), or when a run is still outside 1 % at its end
+   * - regen
+     - The quench cycle of 1 us with a 300 ns on-time and REGEN for its last 100 ns: the gain loop's trim search from the engine's code, the SA-state pick of the bank code at the kept TRIM, noiseless on-times with and without the input and with a kick or an impulse, .noise in the SA state, and one whole quench period for the current (doc/sensitivity.rst).
+     - ratio_100u, ratio_30u, iavg_ua, the kept TRIM and code, the envelopes and the impulse checks
+     - ratios of 0 when no TRIM code decays, S or a log line cannot be read, or an impulse check misses the kicked curve by more than 10 %
 
 To run one bench while you design, give signoff the bench and a corner::
 
@@ -124,7 +128,7 @@ The tests run the benches outside signoff through tests/benches.tcl, which write
 Results at schematic level
 --------------------------
 
-A whole ``signoff run`` gives these worst figures over the 15 points. The current and sensitivity rows come with the regeneration bench.
+A whole ``signoff run`` gives these worst figures over the 15 points. The current and sensitivity rows are missed, and doc/sensitivity.rst gives every point.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +154,16 @@ A whole ``signoff run`` gives these worst figures over the 15 points. The curren
      - 1.6028 us
      - ss, 125 C
      - 0.9541 us
+   * - current (regen.iavg_ua)
+     - 150 uA
+     - 158.4 uA
+     - fs, 125 C
+     - 74.6 uA
+   * - sensitivity (regen.ratio_100u)
+     - at least 10
+     - 2.20
+     - sf, 125 C
+     - 9.22, the best
 
 Time
 ----

@@ -2,7 +2,7 @@
 
 laptanksizer sizes, draws and signs off a duty-cycled super-regenerative oscillator (SRO) wake-up receiver for the 402 to 405 MHz medical band on SKY130. Its first block is `sro_core`, a complementary cross-coupled LC oscillator with an off-chip inductor, an on-chip switched MIM bank and a two-step quench of its tail current. The tool is written in Tcl (tclsh, Magic Tcl and ngspice control scripts) and takes every number from the kit's models.
 
-This release holds the hand-drawn leaf cells of `sro_core`, which the tiler will place, the gm/ID tables of both lvt devices at the 15 corner-temperature points, the thesis model of the oscillator, the sizing engine that sizes the block on them and predicts every row at every point, and the transistor-level netlist of the block that the engine's sizes give, with the frequency, release and startup benches that signoff runs on it at every point. The cells, their parameters and their defaults are described in doc/cells.rst, the tables and their lookup in doc/tables.rst, the model, the engine and the last sizing study in doc/sizing.rst, and the netlist and the benches in doc/netlist.rst.
+This release holds the hand-drawn leaf cells of `sro_core`, which the tiler will place, the gm/ID tables of both lvt devices at the 15 corner-temperature points, the thesis model of the oscillator, the sizing engine that sizes the block on them and predicts every row at every point, and the transistor-level netlist of the block that the engine's sizes give, with the frequency, release, startup and regeneration benches that signoff runs on it at every point, and the first recorded attempt at the sensitivity row. The cells, their parameters and their defaults are described in doc/cells.rst, the tables and their lookup in doc/tables.rst, the model, the engine and the last sizing study in doc/sizing.rst, the netlist and the benches in doc/netlist.rst, and the regeneration bench with the sensitivity record in doc/sensitivity.rst.
 
 ## Getting started
 
@@ -53,8 +53,8 @@ The specification is fixed in signoff/sro.limits.toml, a copy of the locked file
 | netlist/ | the generated netlist of sro_core and the engine's predictions that the benches start from |
 | layout/cells/ | leaf-cell scripts (Magic Tcl) and their SPICE schematics |
 | layout/ | the guard-ring assembly, later the tiler |
-| bench/ | the bank, release and startup benches (Tcl command benches that signoff runs), and ngspice decks |
+| bench/ | the bank, release, startup and regeneration benches (Tcl command benches that signoff runs), the noise-sizing check and the confirmation run that `make test` runs, and ngspice decks |
 | signoff/ | sro.toml, the locked limits and the pending list |
-| doc/ | cells.rst, tables.rst, sizing.rst, design_review.rst and figures/ |
+| doc/ | cells.rst, tables.rst, sizing.rst, netlist.rst, sensitivity.rst, design_review.rst and figures/ |
 | tests/ | the tests (`make test`), cases/, fixtures/ and faults/ |
 | .ci/run | installs, builds, tests, runs `signoff run` and prints signoff/pending |
