@@ -36,7 +36,7 @@ First review
      - A ratio read from two OFF cycles has four degrees of freedom, so a true ratio of 12 fails one of 15 points with probability 0.97, and trnoise changes between runs.
      - breaks sign-off
      - The ratio is computed from noiseless impulse responses weighted by the .noise density; a seeded trrandom run over at least 50 OFF cycles confirms it at tt, 27 C; the noise-sizing check runs trnoise beside trrandom.
-     - The regeneration bench computes OFF from its kicked and impulse runs and S from .noise (doc/sensitivity.rst). tests/test_regen_confirm.tcl injects a seeded trrandom current of density S over 50 OFF and 10 ON on-times at tt, 27 C and reads 6.83 against the computed 5.47, within its bound of 2.22 (three standard errors), and a repeat in a second ngspice process prints the same 20 figures. Its OFF envelope has come out 9.5 to 17 % below the computed one in each of three runs, which stays an open question (doc/sensitivity.rst). The noise-sizing check runs trnoise beside trrandom (case 14).
+     - The regeneration bench computes OFF from its kicked and impulse runs and S from .noise (doc/sensitivity.rst). tests/test_regen_confirm.tcl injects a seeded trrandom current of density S over 50 OFF and 10 ON on-times at tt, 27 C and reads 6.83 against the computed 5.47, within its bound of 2.22 (three standard errors), and a repeat in a second ngspice process prints the same 20 figures. Its OFF envelope has come out 9.7 to 17 % below the computed one in each of three runs, which stays an open question (doc/sensitivity.rst). The noise-sizing check runs trnoise beside trrandom (case 14).
    * - 5
      - The input current was calibrated in a state the block never reaches, which gives at least 1.4 times the input that 100 uV needs.
      - passes sensitivity with too much input

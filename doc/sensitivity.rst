@@ -48,7 +48,7 @@ A missing .noise output, a line of the control script's log that cannot be read,
    * - seconds
      - wall time of the point
 
-One point takes about 40 s on one core (38.8 s at tt, 27 C in tests/test_bench_regen.tcl, with one other run beside it on this 8-core machine). The noise the quench-off switches leave on the tank when QUENCH rises is not in OFF: the confirmation run reads the switches' shunt as 290 ohm and bounds that share at 0.21 % of OFF^2 at tt, 27 C.
+One point takes about 40 s on one core (38.8 s at tt, 27 C in a run of tests/test_bench_regen.tcl). The noise the quench-off switches leave on the tank when QUENCH rises is not in OFF: the confirmation run reads the switches' shunt as 290 ohm and bounds that share at 2.1 % of OFF^2 at tt, 27 C.
 
 The bench is held by tests/test_bench_regen.tcl and the confirmation by tests/test_regen_confirm.tcl, both part of ``make test``. At tt, 27 C:
 
@@ -85,7 +85,7 @@ The bench is held by tests/test_bench_regen.tcl and the confirmation by tests/te
      - 1
      - the noise-sizing check at TRIM 0, 20 %
 
-The impulse checks lie within 2.52 % at all 15 points and all 30 samples of the signoff run below. The confirmation injects a Gaussian trrandom current of density S across the tank, sampled three times an RF period as the noise-sizing check samples it, over 50 OFF and 10 ON on-times at the bench's kept TRIM and code, and a repeat in a second ngspice process prints the same digits. It agrees with the computed ratio within its bound, but its OFF envelope, 2.79 mV against the bench's 3.37 mV, has come out low in each of three runs (by 9.5 %, 12 % and 17 %, the first two on an earlier bench), which is more than the 7 to 8 % standard error of each would give by chance. The noise-sizing check (bench/noise_check.tcl, tests/test_noise_check.tcl) holds a trnoise and a trrandom source, each sized from S, to the integral of the .noise output density within 20 %, at TRIM 0 over 20 us, where the sampling error is 6 %. Its two sources read 0.86 and 0.87 of the integral, so part of that shortfall may lie in the transient source rather than in the computed OFF, and the question stays open.
+The impulse checks lie within 2.52 % at all 15 points and all 30 samples of the signoff run below. The confirmation injects a Gaussian trrandom current of density S across the tank, sampled three times an RF period as the noise-sizing check samples it, over 50 OFF and 10 ON on-times at the bench's kept TRIM and code, and a repeat in a second ngspice process prints the same digits. It agrees with the computed ratio within its bound, but its OFF envelope, 2.79 mV against the bench's 3.37 mV, has come out low in each of three runs (by 9.7 %, 12 % and 17 %, the first two on an earlier bench), each by 1.4 to 1.8 of its standard errors and all on the same side. The noise-sizing check (bench/noise_check.tcl, tests/test_noise_check.tcl) holds a trnoise and a trrandom source, each sized from S, to the integral of the .noise output density within 20 %, at TRIM 0 over 20 us, where the sampling error is 6 %. Its two sources read 0.86 and 0.87 of the integral, so part of that shortfall may lie in the transient source rather than in the computed OFF, and the question stays open.
 
 Attempt 1: the DC-coupled quad at 5.6 nH
 ----------------------------------------
@@ -246,7 +246,7 @@ The best figure of attempt 1 is its worst point, 2.20 at sf, 125 C. The ratio li
 What the measurement shows:
 
 - **The SA current is not steady.** When QUENCH rises, the mirror legs' drains leave 0 V and their gate charge, about 0.83 fC a unit, kicks the mirror gate up. The reference's diode unit (33.7 uS) then restores the gate with a time constant near 105 ns. At tt, 27 C with TRIM 7 the SA current lies 50 % above its settled value 10 ns after QUENCH rise, 19 % at 100 ns and 8 % at 190 ns, and at tt, 125 C with TRIM 13 84 %, 33 % and 15 %. The SR leg kicks the gate again at REGEN rise. The engine assumes a steady SA current after a few ns, and this is the main reason why it predicts a higher ratio than the bench measures at most points. The search compares envelopes at 80 and 190 ns, after the largest swing.
-- **The gain loop keeps other codes than the engine.** The kept TRIM lies below the engine's by one to four codes at 11 points and above it by one at ss, -40 C, because the early excess current takes the tank up at codes that the engine holds below critical.
+- **The gain loop keeps other codes than the engine.** The kept TRIM lies below the engine's by one to four codes at 11 points and above it by one at ss, -40 C, as the excess SA current that lasts into the compare window would make it: the tank grows at codes that the engine holds below critical.
 - **The SR step is weak at the slow and cold corners.** At ss, -40 C the ON envelope ends at 2.0 mV, against 18.4 mV at tt, 27 C, with a gain of 6.1 from the kick to the end, because the tail leaves the mirror unit's headroom at the SR current (miss:sizing_tail_headroom).
 - **Mismatch kicks the tank.** In the mismatch samples the no-input run ends at up to 15.5 mV, against 0.7 mV at the least, because the common-mode fall at QUENCH rise meets unequal device capacitances on the two pins. D then sets OFF. Where D and the input meet in opposite phase, the 100 uV ON envelope ends below the 30 uV one (samples 1, 26 and 27).
 - **The halved quad fails at every point, as does the intact one.** It reads 0.15 (ff, 125 C) to 7.91 (tt, -40 C), lower than the intact quad at 12 points and higher at tt, -40, 27 and 125 C, where its bank code moves two steps up and its TRIM one code. signoff counts no catch, because the row fails without the fault too.
