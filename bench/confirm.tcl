@@ -91,11 +91,11 @@ proc confirm::deck_lines {point found inputs} {
         "setplot new" "set store = \$curplot" {*}[regen::periodic_lines $vdd]
 
     # Run the OFF cycles, then the ON cycles with the input
-    lappend lines [regen::input_line 0 $f0]
+    lappend lines [regen::input_line 0 $f0 [dict get $timing step]]
     foreach name [cycle_names off] {
         lappend lines {*}[regen::run_lines $name $timing $fall]
     }
-    lappend lines [regen::input_line $current $f0]
+    lappend lines [regen::input_line $current $f0 [dict get $timing step]]
     foreach name [cycle_names on] {
         lappend lines {*}[regen::run_lines $name $timing $fall]
     }

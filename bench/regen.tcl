@@ -6,6 +6,7 @@ source [file join $bench::here bank.tcl]
 namespace eval regen {
     variable points_per_period 30
     variable pick_points 100
+    variable supply_points 10
     variable lead_periods 4
     variable end_periods 5
 
@@ -127,9 +128,37 @@ proc regen::kick_line {{pulse {}}} {
     return [format "alter @ikick\[pulse\] = \[ 0 %.6e %.6e %.6e %.6e %.6e 1 \]" $current $start $ramp $ramp $flat]
 }
 
-# Return the control line that sets the input's amplitude, in A
-proc regen::input_line {current f0} {
-    return [format "alter @isig\[sin\] = \[ 0 %.6e %.6e 0 \]" $current $f0]
+# Return the frequency at which the trapezoidal rule runs a tank of frequency f with a fixed step
+#
+# The rule turns w h into 2 atan(w h / 2), so a tank at 30 points a period runs
+# 0.365 % slow while a source's sine is exact.
+proc regen::stepped_frequency {frequency step} {
+    kit::number "frequency" $frequency 1 1e12
+    kit::number "step" $step 1e-15 1
+    set x [expr {acos(-1) * $frequency * $step}]
+    return [expr {$frequency * atan($x) / $x}]
+}
+
+# Return the control line that sets the input's amplitude, in A, at f0 as a run of this step sees it
+#
+# The input moves with the step error, so that it keeps its true offset from a
+# tank that the runs hold slow by that error.
+proc regen::input_line {current f0 step} {
+    return [format "alter @isig\[sin\] = \[ 0 %.6e %.6e 0 \]" $current [stepped_frequency $f0 $step]]
+}
+
+# Return the control lines of a run over one whole quench period at a coarse step, for the supply current
+#
+# The current follows the tail and the bias, not the tank's phase, so this run
+# takes supply_points a period, a third of the on-time runs' cost a microsecond.
+proc regen::supply_lines {timing tank f0 points} {
+    dict with timing {}
+    set coarse [expr {$period / $points}]
+    return [list "" "* supply current over one quench period" "setplot \$store" [kick_line] \
+        [input_line [input_current $tank [lindex $regen::inputs 0]] $f0 $coarse] \
+        [format "tran %.6e %.6e 0 %.6e" $coarse $whole $coarse] "set run = \$curplot" \
+        [format "meas tran supply_avg avg i(vdd) from=%.6e to=%.6e" $rise $whole] \
+        "let {\$store}.supply = supply_avg" "setplot \$store" "destroy \$run" "echo \"supply \$&supply\""]
 }
 
 # Return the control lines that take the envelope of vd over a window as a vector name
@@ -320,6 +349,7 @@ proc regen::periodic_lines {vdd {state periodic}} {
 # Options: start (the first search's code, default the engine's), stages (a
 # subset of search, pick and measure).
 proc regen::deck_lines {point found {options {}}} {
+    variable supply_points
     variable inputs
     variable search_kick
     variable kick
@@ -348,7 +378,7 @@ proc regen::deck_lines {point found {options {}}} {
     lappend lines ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames" [save_line] \
         "setplot new" "set store = \$curplot" "let start = $start" "let sa_code = $code" "let code = $code" "let kept = $start" "let tcode = $start" \
         "let steps = 0" "let way = 0" "let done = 0" "let early = 0" "let late = 0" "let picked = $code" "let level = 0" \
-        "let sa_screen = vector(16) * 0" "let ring_below = 0" "let ring_above = 0"
+        "let sa_screen = vector(16) * 0" "let ring_below = 0" "let ring_above = 0" "let supply = 0"
 
     # Search from the start code at the engine's SA code, with the fixed kick at QUENCH rise
     set search_pulse [pulse [expr {$search_kick * [dict get $tank c]}] $rise $period $f0]
@@ -377,17 +407,17 @@ proc regen::deck_lines {point found {options {}}} {
 
     # Noiseless on-times: no input, the two inputs, the kick at QUENCH rise and the impulse checks
     set charge [expr {$kick * [dict get $tank c]}]
-    lappend lines [kick_line] [input_line 0 $f0] {*}[run_lines none $timing $fall]
-    lappend lines [input_line [input_current $tank [lindex $inputs 0]] $f0] \
-        {*}[run_lines on_100u $timing $whole [list [format "meas tran supply_avg avg i(vdd) from=%.6e to=%.6e" $rise $whole] \
-        "echo \"supply \$&supply_avg\""]]
-    lappend lines [input_line [input_current $tank [lindex $inputs 1]] $f0] {*}[run_lines on_30u $timing $fall]
-    lappend lines [input_line 0 $f0] [kick_line [pulse $charge $rise $period $f0]] {*}[run_lines kicked $timing $fall]
+    lappend lines [kick_line] [input_line 0 $f0 $step] {*}[run_lines none $timing $fall]
+    lappend lines [input_line [input_current $tank [lindex $inputs 0]] $f0 $step] {*}[run_lines on_100u $timing $fall]
+    lappend lines [input_line [input_current $tank [lindex $inputs 1]] $f0 $step] {*}[run_lines on_30u $timing $fall]
+    lappend lines [input_line 0 $f0 $step] [kick_line [pulse $charge $rise $period $f0]] {*}[run_lines kicked $timing $fall]
     set index 0
     foreach time $checks {
         incr index
         lappend lines [kick_line [pulse $charge $time $period $f0]] {*}[run_lines check$index $timing $fall]
     }
+
+    lappend lines {*}[supply_lines $timing $tank $f0 $supply_points]
 
     # Take S in the SA state last, because .noise needs every node saved
     lappend lines "" "* S in the SA state" [kick_line] "save all" "op" [format "noise v(tankp,tankn) inoise lin %d %.6e %.6e" $noise_points \

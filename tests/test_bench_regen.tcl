@@ -125,12 +125,30 @@ case regen_input_current_by_hand {
             lappend set [expr {$amplitude * 1e9}] $frequency
         }
     }
-    if {[llength $set] != 4} {
-        error "the deck sets the input [expr {[llength $set] / 2}] times, expected twice"
+    if {[llength $set] != 6} {
+        error "the deck sets the input [expr {[llength $set] / 2}] times, expected three times"
     }
-    regen_near "deck's first input, nA" [lindex $set 0] 176.087 0.001
-    regen_near "deck's second input, nA" [lindex $set 2] 52.826 0.001
-    regen_near "input frequency, MHz" [expr {[lindex $set 1] / 1e6}] 403.5 1e-9
+    regen_near "deck's input at 100 uV, nA" [lindex $set 0] 176.087 0.001
+    regen_near "deck's input at 30 uV, nA" [lindex $set 2] 52.826 0.001
+    regen_near "supply run's input, nA" [lindex $set 4] 176.087 0.001
+    regen_near "input frequency at 30 points a period, MHz" [expr {[lindex $set 1] / 1e6}] 402.0347 1e-4
+}
+
+# Step error (review case R2)
+
+case regen_input_follows_step_error {
+    # atan(x)/x with x = pi/30 is 1 - x^2/3 + x^4/5 - x^6/7 = 0.9963684
+    set period [expr {1 / 403.5e6}]
+    regen_near "403.5 MHz at 30 points a period, MHz" [expr {[regen::stepped_frequency 403.5e6 [expr {$period / 30}]] / 1e6}] \
+        [expr {403.5 * 0.9963684}] 1e-4
+    regen_near "at 100 points a period, MHz" [expr {[regen::stepped_frequency 403.5e6 [expr {$period / 100}]] / 1e6}] \
+        [expr {403.5 * (1 - (acos(-1) / 100) ** 2 / 3)}] 1e-4
+    set line [regen::input_line 1e-7 403.5e6 [expr {$period / 30}]]
+    if {![regexp {^alter @isig\[sin\] = \[ 0 1\.000000e-07 (\S+) 0 \]$} $line -> frequency] || abs($frequency / 402.0347e6 - 1) > 1e-6} {
+        error "the input line is '$line'"
+    }
+    puts "      $line"
+    expect_error {regen::stepped_frequency 403.5e6 0} "step 0 lies outside"
 }
 
 # Log and .noise input
@@ -225,6 +243,55 @@ case regen_search_from_either_side {
             error "from $start the search keeps $got, from the engine's code $kept"
         }
     }
+}
+
+# The kicked run's ringing at 30 points a period, less its step error, against the SA-state resonance at 100
+case regen_kicked_ringing_against_sa_resonance {
+    set found [bench::predicted tt 27]
+    set timing [regen::timing [dict get $found tank f0] [dict get $found cycle]]
+    set none [kit::read_data [file join $regen_folder none.txt] vd]
+    set kicked [regen::difference [kit::read_data [file join $regen_folder kicked.txt] vd] $none]
+    set rise [dict get $timing rise]
+    set crossings {}
+    foreach time [bank_bench::rising_crossings [dict get $kicked scale] [dict get $kicked vd]] {
+        if {$time >= $rise + 80e-9 && $time <= $rise + 190e-9} {
+            lappend crossings $time
+        }
+    }
+    set ringing [expr {([llength $crossings] - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
+    set factor [expr {[regen::stepped_frequency 403.5e6 [dict get $timing step]] / 403.5e6}]
+    set f_sa [expr {[dict get $regen_figures f_sa_mhz] * 1e6}]
+    puts [format "      ringing %.3f MHz over %d periods, %.3f MHz less the step error, SA-state resonance %.3f MHz" \
+        [expr {$ringing / 1e6}] [expr {[llength $crossings] - 1}] [expr {$ringing / $factor / 1e6}] [expr {$f_sa / 1e6}]]
+    if {abs($ringing / $factor / $f_sa - 1) > 1e-3} {
+        error "the kicked run rings [format %.3f [expr {100 * ($ringing / $factor / $f_sa - 1)}]] % from the SA-state resonance"
+    }
+}
+
+# The supply current at the bench's coarse step against a run at 30 points a period, in one deck
+case regen_supply_step_against_fine_run {
+    set found [bench::predicted tt 27]
+    set tank [dict get $found tank]
+    set f0 [dict get $tank f0]
+    set timing [regen::timing $f0 [dict get $found cycle]]
+    set folder [file join $regen_scratch supply]
+    file delete -force $folder
+    file mkdir $folder
+    set lines [list "* regen supply at two steps" ".include [bench_header $folder tt 27]" ".include [file normalize netlist/sro_core.spice]" \
+        {*}[regen::sources 1.2 $tank $timing [dict get $regen_figures trim_kept] [dict get $regen_figures code]] \
+        ".control" "set noaskquit" [regen::save_line] "setplot new" "set store = \$curplot" "let supply = 0" \
+        {*}[regen::periodic_lines 1.2] {*}[regen::supply_lines $timing $tank $f0 30] \
+        {*}[regen::supply_lines $timing $tank $f0 $regen::supply_points] "quit" ".endc" ".end"]
+    kit::write_file [file join $folder supply.sp] [join $lines \n]\n
+    set log [kit::ngspice $folder [file join $folder supply.sp]]
+    set values [regexp -all -inline -line {^supply (\S+)$} $log]
+    if {[llength $values] != 4} {
+        error "the deck gives [expr {[llength $values] / 2}] supply lines"
+    }
+    set fine [expr {-1e6 * [lindex $values 1]}]
+    set coarse [expr {-1e6 * [lindex $values 3]}]
+    regen_near "supply at $regen::supply_points points a period, uA" $coarse $fine [expr {0.005 * $fine}]
+    regen_near "bench's iavg_ua against the coarse run, uA" [dict get $regen_figures iavg_ua] $coarse 0.01
 }
 
 # Failing figures
