@@ -36,7 +36,7 @@ First review
      - A ratio read from two OFF cycles has four degrees of freedom, so a true ratio of 12 fails one of 15 points with probability 0.97, and trnoise changes between runs.
      - breaks sign-off
      - The ratio is computed from noiseless impulse responses weighted by the .noise density; a seeded trrandom run over at least 50 OFF cycles confirms it at tt, 27 C; the noise-sizing check runs trnoise beside trrandom.
-     - The regeneration bench computes OFF from its kicked and impulse runs and S from .noise (doc/sensitivity.rst). tests/test_regen_confirm.tcl injects a seeded trrandom current of density S over 50 OFF and 10 ON on-times at tt, 27 C and reads 6.83 against the computed 5.47, within its bound of 2.22 (three standard errors), and a repeat in a second ngspice process prints the same 20 figures. Its OFF envelope has come out 9.7 to 17 % below the computed one in each of three runs, which stays an open question (doc/sensitivity.rst). The noise-sizing check runs trnoise beside trrandom (case 14).
+     - The regeneration bench computes OFF from its kicked and impulse runs and S from .noise (doc/sensitivity.rst). tests/test_regen_confirm.tcl injects a seeded trrandom current of density S over 50 OFF and 10 ON on-times at tt, 27 C and reads 8.50 against the computed 7.62, within its bound of 2.68 (three standard errors), and a repeat in a second ngspice process prints the same 20 figures. Its OFF envelope has come out 9.7 to 17 % below the computed one in three runs with their own draws, which stays an open question (doc/sensitivity.rst). The noise-sizing check runs trnoise beside trrandom (case 14).
    * - 5
      - The input current was calibrated in a state the block never reaches, which gives at least 1.4 times the input that 100 uV needs.
      - passes sensitivity with too much input
@@ -56,22 +56,22 @@ First review
      - At 125 C the plan's 4.7 nH gives a ratio of about 8.6 with an SA leg of 103 uA instead of 90 uA, and 3.3 nH reaches 10 only over area and current.
      - blocks sensitivity or current
      - The L study runs at 125 C with every loss and the frequency offset, the budget is split from the 125 C numbers, the quad sits near an inversion coefficient of 0.2, and the fixed array may stack cap_mim_m3_2. A row out of reach after three recorded attempts stays printed as unmet.
-     - The thesis model (sizing/theory.tcl) gives 9.65 at 4.7 nH, 27 C with F = 1.7 over 250 ns, and 7.20 at 125 C with the probe's F of 2.3. The engine's L study (doc/sizing.rst, make sizing) runs all 15 points with every loss, a loop-resistance allowance of 20 mohm and the offset. No inductance reaches a ratio of 10 at every point: the worst ratio at half a bank step falls from 5.46 at 3.3 nH to 2.85 at 12 nH, always at fs, 125 C, and 2.7 nH gives no bank. The engine keeps 5.6 nH, which holds the current row (143.3 uA) and the area estimate (39722 um2), with a worst ratio of 4.60 at the chosen offset and 4.14 at half a step, both at fs, 125 C. 10 nH and 12 nH also hold both rows, with worst ratios of 2.94 and 2.85 at half a step, and 6.8 and 8.2 nH miss the area estimate by 1.1 and 2.2 %. Measured at schematic level (attempt 1, doc/sensitivity.rst), the ratio at 125 C is 2.20 (sf) to 6.04 (fs) and the current 111.9 to 158.4 uA, over the row at fs and ff.
+     - The thesis model (sizing/theory.tcl) gives 9.65 at 4.7 nH, 27 C with F = 1.7 over 250 ns, and 7.20 at 125 C with the probe's F of 2.3. The engine's L study (doc/sizing.rst, make sizing) runs all 15 points with every loss, a loop-resistance allowance of 20 mohm and the offset. No inductance reaches a ratio of 10 at every point: the worst ratio at half a bank step falls from 5.46 at 3.3 nH to 2.85 at 12 nH, always at fs, 125 C, and 2.7 nH gives no bank. The engine keeps 5.6 nH, which holds the current row (143.3 uA) and the area estimate (39722 um2), with a worst ratio of 4.60 at the chosen offset and 4.14 at half a step, both at fs, 125 C. 10 nH and 12 nH also hold both rows, with worst ratios of 2.94 and 2.85 at half a step, and 6.8 and 8.2 nH miss the area estimate by 1.1 and 2.2 %. Measured at schematic level (attempt 1, doc/sensitivity.rst), the ratio at 125 C is 4.97 (sf) to 6.31 (tt) and the current 111.9 to 158.4 uA, over the row at fs and ff.
    * - 9
      - The 4-bit bank steps about 0.8 % in frequency, so the input can sit 1.6 MHz off the tank, which cuts the signal to about 0.76 over a 250 ns window.
      - blocks sensitivity at some corners
      - The engine's ratio includes sinc(pi df T), the bench picks the code as a frequency-locked loop would and drives 403.5 MHz, and the bank's off-capacitance is kept low.
-     - The model's offset loss over the whole two-step sensitivity curve is larger than sinc(pi df T) over the SA window (case "theory review figures" of tests/test_theory.tcl: 0.705 against 0.757 at 1.6 MHz). The engine takes the offset from the whole curve and ranks the inductances by the ratio at half a bank step. At 5.6 nH the chosen code sits up to 1.56 MHz off (fs, 125 C) and half a step is 1.45 to 1.84 MHz, so the ratio at tt, 27 C is 7.41 at the chosen offset and 5.70 at half a step. The regeneration bench picks the code by its SA-state resonance at the kept TRIM at every point. At fs, 125 C, the engine's worst point, it picks code 0 at 404.915 MHz, 0.35 % above 403.5 MHz, and measures 6.04 against the engine's 4.60 (doc/sensitivity.rst).
+     - The model's offset loss over the whole two-step sensitivity curve is larger than sinc(pi df T) over the SA window (case "theory review figures" of tests/test_theory.tcl: 0.705 against 0.757 at 1.6 MHz). The engine takes the offset from the whole curve and ranks the inductances by the ratio at half a bank step. At 5.6 nH the chosen code sits up to 1.56 MHz off (fs, 125 C) and half a step is 1.45 to 1.84 MHz, so the ratio at tt, 27 C is 7.41 at the chosen offset and 5.70 at half a step. The regeneration bench picks the code by its SA-state resonance at the kept TRIM at every point. At fs, 125 C, the engine's worst point, it picks code 0 at 404.915 MHz, 0.35 % above 403.5 MHz, and measures 5.13 against the engine's 4.60 (doc/sensitivity.rst).
    * - 10
      - The sign-off load with unmerged unit fingers was estimated at 58 to 136 minutes on 2 cores, against 60.
      - breaks CI
      - Noiseless sensitivity runs, the search started at the predicted code, at most 30 time points per RF period in regeneration runs, merged extraction if needed, and one extracted regeneration run timed before the benches are completed.
-     - The netlist merges parallel fingers and units into one instance with a multiplier: 156 devices after merging at 5.6 nH, of which the bias reference holds 46, the bank 52 and the logic 30. bench/time_1us.tcl runs one quench period of the whole netlist (1 us at 30 points per RF period, 12144 time points) in 10.0 s on one core, 5.3 us a device and time point, half the 0.17 s per device and microsecond that the plan assumed. The three benches of this step take 13 to 20 s (bank), 7 to 12 s (release) and 4 to 6 s (startup) at one point, about 35 s, and the whole schematic sign-off runs in about 1 minute on 8 cores. The estimate for the regeneration bench and for the extracted netlist is under Q3. CI on a clean clone at a17384b took 557 s on 2 cores and 361 s on 8 (doc/netlist.rst).
+     - The netlist merges parallel fingers and units into one instance with a multiplier: 156 devices after merging at 5.6 nH, of which the bias reference holds 46, the bank 52 and the logic 30. bench/time_1us.tcl runs one quench period of the whole netlist (1 us at 30 points per RF period, 12144 time points) in 10.0 s on one core, 5.3 us a device and time point, half the 0.17 s per device and microsecond that the plan assumed. The three benches of this step take 13 to 20 s (bank), 7 to 12 s (release) and 4 to 6 s (startup) at one point, about 35 s, and the whole schematic sign-off runs in about 1 minute on 8 cores. The regeneration bench takes about 40 s a point on one core (doc/sensitivity.rst), and signoff runs it at the 15 points and the 30 mismatch samples, and again at the 15 points for the gm_width_halved fault, one point at a time. CI on a clean clone at 4adde4a, with the bench's current still taken at 30 points a period over the whole quench period, took 3312 s on 2 cores: the spec check 1365 s and the fault check 881 s of it (doc/netlist.rst). The bench has since taken the current from a run at 10 points a period, about 10 % of a point.
    * - 11
      - A halved quad loses about 18 % of gm/ID, and the gain loop can restore the SA level by raising TRIM, so the fault may catch nothing.
      - breaks the faults check
      - The design is not narrowed. The engine predicts at which corners the halved quad fails, and if none, the fault stays listed as a miss with that reason.
-     - The engine predicts the halved quad at every point (doc/sizing.rst, table "Halved quad"). The sized design already misses the sensitivity row at all 15 points, so the fault cannot show as a catch of that row. The halved quad also takes half the quad's capacitance off the tank, which at the ff and sf corners (MIM low) moves the tank beyond the bank and drops the ratio to 0.85 to 1.38. The fault entry gm_width_halved (tests/faults/gm_width_halved.patch halves the fingers in the sizes file that sizing/sro.tcl writes, and `make netlist` rebuilds the netlist from it) runs the sensitivity row at the 15 points. The intact design misses the row at all 15, so signoff counts no catch, and the fault stays on signoff/pending as sro:faults:gm_width_halved with both designs' ratios: 0.15 (ff, 125 C) to 7.91 (tt, -40 C) for the halved quad, and 2.20 (sf, 125 C) to 9.22 (sf, -40 C) for the intact one. The halved quad reads higher than the intact one at tt, -40, 27 and 125 C.
+     - The engine predicts the halved quad at every point (doc/sizing.rst, table "Halved quad"). The sized design already misses the sensitivity row at all 15 points, so the fault cannot show as a catch of that row. The halved quad also takes half the quad's capacitance off the tank, which at the ff and sf corners (MIM low) moves the tank beyond the bank and drops the ratio to 0.85 to 1.38. The fault entry gm_width_halved (tests/faults/gm_width_halved.patch halves the fingers in the sizes file that sizing/sro.tcl writes, and `make netlist` rebuilds the netlist from it) runs the sensitivity row at the 15 points. The intact design misses the row at all 15, so signoff counts no catch, and the fault stays on signoff/pending as sro:faults:gm_width_halved with both designs' ratios: 1.36 (ff, 125 C) to 8.79 (tt, -40 C) for the halved quad, and 4.97 (sf, 125 C) to 8.69 (tt, -40 C) for the intact one. The halved quad reads higher than the intact one by at most 2 % at tt, -40 and 125 C, ss, -40 C and fs, -40 C, and falls to 1.36 to 1.79 at the ff and sf points, where the tank runs beyond the bank as the engine predicted.
    * - 12
      - Metal between the two tank rails could crash the frequency bench, which is no catch, and a short inside one unit moves the bank by one step only.
      - breaks the faults check
@@ -114,7 +114,7 @@ Second review
      - Trapezoidal integration runs an LC tank slow by about (w h)^2/12, which is 0.36 % (1.5 MHz) at 30 points per RF period, so a tank 1.19 % off would read 0.82 % and pass.
      - passes frequency
      - The frequency figure is taken from runs with at least 100 points per RF period. Regeneration runs at coarser steps shift the input frequency by the known step error.
-     - bench/step_error.sp runs a lossless 4.7 nH tank at 403.5 MHz and reads -0.363 % at 30 points and -0.033 % at 100 points per period, which tests/test_step_error.tcl holds against the formula. The bank bench takes every frequency from kicked runs at 100 points per period of the band's highest frequency, about 107 points per period of f0, and tests/test_bench_bank.tcl holds its window at tt, 27 C to 25 periods and 2684 points against 2683 by hand.
+     - bench/step_error.sp runs a lossless 4.7 nH tank at 403.5 MHz and reads -0.363 % at 30 points and -0.033 % at 100 points per period, which tests/test_step_error.tcl holds against the formula. The bank bench takes every frequency from kicked runs at 100 points per period of the band's highest frequency, about 107 points per period of f0, and tests/test_bench_bank.tcl holds its window at tt, 27 C to 25 periods and 2684 points against 2683 by hand. The regeneration bench runs at 30 points a period and moves its input by the step error, from 403.5 MHz to 402.035 MHz (atan(pi/30)/(pi/30) of it). At tt, 27 C its kicked tank rings at 401.736 MHz between 80 and 190 ns, which less the step error is 403.200 MHz, within 0.004 % of the SA-state resonance that the bench takes at 100 points a period (tests/test_bench_regen.tcl). Before this move the input sat 1.5 MHz further from the tank, and the ratio at tt, 27 C read 5.47 instead of 7.62.
    * - R3
      - At QUENCH rise the tank common mode falls about 0.5 V into up to 32 pF of bank MIM. Stiff VSS holds cost the tail about 16 pC (50 ns of the SA window at 310 uA); weak ones let the on-units' switch nodes fall to about -0.5 V and forward-bias their junctions, every cycle.
      - costs sensitivity, risks junction forward bias
@@ -142,7 +142,7 @@ Probe of the quad on the tank
      - F - 1 = 1/(4 Vt Gm/I) held to about 10 % (F about 2.3 at 125 C), so the ratio at 125 C is at most about 9 within 150 uA at zero offset (3.3 nH) and about 6.7 at the worst offset.
      - the sensitivity row at 125 C is likely out of reach
      - The engine prints the thermal bound beside each prediction, and the measurement definitions are not changed. A row out of reach after three recorded attempts stays printed as unmet with its best figure.
-     - The engine's F from .noise of the quad is 1.97 to 2.89 at 5.6 nH, and agrees with a .noise of the tank as built within 1.3 % at tt, 27 C. The thermal bound of the sized quad within the current row is 6.8 to 9.2 at 125 C and below 10 at every 125 C point, and up to 15.4 at -40 C. The prediction is 0.51 to 0.84 of the bound. regen.ratio_100u at 125 C is 2.20 to 6.04 at schematic level (attempt 1, doc/sensitivity.rst).
+     - The engine's F from .noise of the quad is 1.97 to 2.89 at 5.6 nH, and agrees with a .noise of the tank as built within 1.3 % at tt, 27 C. The thermal bound of the sized quad within the current row is 6.8 to 9.2 at 125 C and below 10 at every 125 C point, and up to 15.4 at -40 C. The prediction is 0.51 to 0.84 of the bound. regen.ratio_100u at 125 C is 4.97 to 6.31 at schematic level (attempt 1, doc/sensitivity.rst).
    * - P3
      - At ss, -40 C the tail node sat at 0.01 to 0.09 V at the critical current, which leaves no room for a saturated tail.
      - blocks function at ss, -40 C
@@ -175,7 +175,7 @@ Review of the revised plan
      - With unmerged unit fingers and about twelve impulse runs a point, the extracted regeneration bench costs 2.3 to 5.3 hours on 2 cores.
      - breaks CI
      - One kicked run gives the impulse response, merged extraction, shared hold stacks and mirror switch nodes, and a device budget of about 120.
-     - The netlist counts 156 devices after merging, over the budget of about 120, because the bias reference holds 46 and the leakage-safe logic 30. One quench period of the whole netlist takes 10.0 s on one core (case 10). The regeneration bench of the next step runs about 4.2 us of RF-rate time a point at 30 points per period (a trim search of about three on-times from the predicted code, the ON runs at 100 and 30 uV, the no-input, kicked and two impulse runs of 0.35 us each, and one whole quench period for the current), about 42 s, and two SA-state runs at 100 points per period, about 6 s, so about 50 s a point: 12.5 minutes of one core for the 15 points and 25 for the 30 mismatch samples, about 19 minutes on 2 cores. The halved-quad fault reruns the sensitivity row at the 15 points, about 6 minutes more on 2 cores. An extracted netlist with its devices merged costs 1.5 to 3 times as much a time point if Magic's rc extraction adds nodes in that proportion (the device count stays the same), which would put the regeneration load at 28 to 56 minutes on 2 cores, so the extracted sro_core may need parasitics "c" or a merged netlist through signoff's extracted key. The timed extracted run comes with the tiler (step 5).
+     - The netlist counts 156 devices after merging, over the budget of about 120, because the bias reference holds 46 and the leakage-safe logic 30. One quench period of the whole netlist takes 10.0 s on one core (case 10). The regeneration bench runs about 41000 time points a point at tt, 27 C: two search cycles of 2515, two SA-state runs of 3324 at 100 points per period, six on-times of about 3810, and a whole quench period of about 4100 at 10 points a period for the current. That is about 40 s on one core, so the 45 runs of the spec check took 1365 s on 2 cores in CI at 4adde4a, and the fault's 15 runs, which signoff takes one at a time, 881 s. An extracted netlist with its devices merged costs 1.5 to 3 times as much a time point if Magic's rc extraction adds nodes in that proportion (the device count stays the same), which would put the regeneration load at 28 to 56 minutes on 2 cores, so the extracted sro_core may need parasitics "c" or a merged netlist through signoff's extracted key. The timed extracted run comes with the tiler (step 5).
 
 Findings of the sizing study
 ----------------------------
@@ -210,7 +210,7 @@ The sizing study at all 15 points and its review found S1 to S5.
      - The tail node sat at 0.126 V at ss, -40 C against the 0.280 V that the drawn 2 um by 1 um mirror unit needs at 2 uA, so the tail leaves saturation at the cold slow corner.
      - degrades sensitivity and the gain loop at ss, -40 C
      - The engine sizes the mirror unit for headroom at every point and the leaf cell follows.
-     - The engine sizes the chosen design again with ten mirror units from 2 um by 0.5 um to 8 um by 4 um, drawn in Magic for their area, and reports each one's margins (doc/sizing.rst, table "Mirror-unit candidates"). Only the drawn unit fits the area row at 5.6 nH, so it stays, and the tail sits 267 mV below its headroom at the SR current at sf, -40 C and below it at the SA current at five points. Longer units hold their current better, because below the knee the lvt device's output conductance costs several per cent for each 0.1 V: the best, 4 um by 4 um, still leaves the tail 25 mV below at the SA and 78 mV below at the SR current at ss, -40 C, and takes 49657 um2. The case sizing_tail_headroom of tests/test_sizing.tcl fails with these figures and is listed as a miss. The regeneration bench shows the cost at ss, -40 C: the ON envelope there ends at 2.0 mV against 18.4 mV at tt, 27 C (doc/sensitivity.rst).
+     - The engine sizes the chosen design again with ten mirror units from 2 um by 0.5 um to 8 um by 4 um, drawn in Magic for their area, and reports each one's margins (doc/sizing.rst, table "Mirror-unit candidates"). Only the drawn unit fits the area row at 5.6 nH, so it stays, and the tail sits 267 mV below its headroom at the SR current at sf, -40 C and below it at the SA current at five points. Longer units hold their current better, because below the knee the lvt device's output conductance costs several per cent for each 0.1 V: the best, 4 um by 4 um, still leaves the tail 25 mV below at the SA and 78 mV below at the SR current at ss, -40 C, and takes 49657 um2. The case sizing_tail_headroom of tests/test_sizing.tcl fails with these figures and is listed as a miss. The regeneration bench shows the cost at ss, -40 C: the ON envelope there ends at 4.7 mV against 25.7 mV at tt, 27 C (doc/sensitivity.rst).
    * - S5
      - While the intact design misses the sensitivity row at every point, the halved quad has nothing to flip, and a fault entry would read as caught.
      - makes the fault meaningless

@@ -161,14 +161,16 @@ A whole ``signoff run`` gives these worst figures over the 15 points. The curren
      - 74.6 uA
    * - sensitivity (regen.ratio_100u)
      - at least 10
-     - 2.20
+     - 4.97
      - sf, 125 C
-     - 9.22, the best
+     - 8.69, the best
 
 Time
 ----
 
-One quench period of the whole netlist (bench/time_1us.tcl, 1 us at 30 points per RF period) takes 10.0 s on one core, 5.3 us a device and time point. At tt, 27 C run alone, the bank bench takes 13 to 20 s, the release bench about 10 s and the startup bench about 5 s.
+One quench period of the whole netlist (bench/time_1us.tcl, 1 us at 30 points per RF period) takes 10.0 s on one core, 5.3 us a device and time point. At tt, 27 C run alone, the bank bench takes 13 to 20 s, the release bench about 10 s, the startup bench about 5 s and the regeneration bench about 40 s.
+
+With the regeneration bench, CI on a clean clone at 4adde4a took 3312 s on 2 cores (taskset -c 0,1). Of that the spec check took 1365 s for its 90 bench runs, 45 of them the regeneration bench's, and the fault check 881 s, because signoff runs the halved quad's 15 points one at a time. A whole signoff run on 8 cores at 285dbe1, beside other runs and not on a clean clone, took 380 s for the spec check and 296 s for the faults. The table below is the CI run before the regeneration bench.
 
 .. list-table::
    :header-rows: 1
