@@ -98,7 +98,7 @@ The impulse checks lie within 2.52 % at all 15 points and all 30 samples of the 
 Attempt 1: the DC-coupled quad at 5.6 nH
 ----------------------------------------
 
-Attempt 1 is the design that the sizing study chose (doc/sizing.rst): L = 5.6 nH, a complementary quad of 64 pfet fingers of 4 um at L = 0.35 um and 512 nfet fingers of 2 um at L = 0.5 um per side, an SA leg of 65 mirror units plus 9 per TRIM step, and an SR leg of 106 units for the last 100 ns of the 300 ns on-time, as netlist/sro_core.spice holds it. The figures below are from ``signoff run signoff/sro.toml`` on that netlist with the bench of this page (the spec check, at schematic level), and the halved quad's from the same run's fault gm_width_halved. The engine's figures are its predictions at the chosen code's offset and its thermal bound within the current and area rows.
+Attempt 1 is the design that the sizing study chose (doc/sizing.rst): L = 5.6 nH, a complementary quad of 64 pfet fingers of 4 um at L = 0.35 um and 512 nfet fingers of 2 um at L = 0.5 um per side, an SA leg of 65 mirror units plus 9 per TRIM step, and an SR leg of 106 units for the last 100 ns of the 300 ns on-time, as netlist/sro_core.spice holds it. The figures below are from ``signoff run signoff/sro.toml`` at commit 285dbe1 (the spec check, at schematic level), and the halved quad's from the same run's fault gm_width_halved. The engine's figures are its predictions at the chosen code's offset and its thermal bound within the current and area rows.
 
 .. list-table::
    :header-rows: 1
@@ -266,4 +266,4 @@ The engine's thermal bound, which holds the area row as well as the current row,
 Attempts 2 and 3
 ----------------
 
-Attempts 2 and 3 are not run yet. Attempt 2 works on the quad at the hot corners and on the bank's loss, and attempt 1 adds a first task to it: an SA current that holds steady from QUENCH rise to REGEN. Attempt 3 works on the bank's share of the area, to let C grow toward 40 pF within the area row. The sensitivity row, its 30 uV stretch row and the mismatch row stay on signoff/pending until an attempt meets them, or until three attempts and the analysis show them out of reach.
+Attempts 2 and 3 are not run yet. Attempt 2 works on the quad at the hot corners and on the bank's loss, and attempt 1 adds a first task to it: an SA current that holds steady from QUENCH rise to REGEN. Attempt 3 works on the bank's share of the area, to let C grow toward 40 pF within the area row. The sensitivity row stays on signoff/pending, with the figures of its two stretch rows in its reason, until an attempt meets it, or until three attempts and the analysis show it out of reach.
