@@ -126,13 +126,21 @@ proc bench::inputs {vdd levels {waveforms {}}} {
     return $lines
 }
 
-# Write a deck on signoff's header and netlist into the run folder, run it in one ngspice and return the log
-proc bench::run {point name lines} {
-    set deck [list "* sro_core $name bench at [dict get $point corner], [dict get $point temp] C" \
+# Write a deck named NAME.sp on signoff's header and netlist into a folder, the run folder by default, and return its path
+proc bench::write_deck {point name what lines {folder ""}} {
+    if {$folder eq ""} {
+        set folder [dict get $point dir]
+    }
+    set deck [list "* sro_core $what at [dict get $point corner], [dict get $point temp] C" \
         ".include [dict get $point header]" ".include [dict get $point netlist]" {*}$lines ".end"]
-    set path [file join [dict get $point dir] $name.sp]
+    set path [file join $folder $name.sp]
     kit::write_file $path [join $deck \n]\n
-    return [kit::ngspice [dict get $point dir] $path]
+    return $path
+}
+
+# Write a deck into the run folder, run it in one ngspice and return the log
+proc bench::run {point name lines} {
+    return [kit::ngspice [dict get $point dir] [write_deck $point $name "$name bench" $lines]]
 }
 
 # Print one figure as signoff reads it

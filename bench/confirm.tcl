@@ -116,15 +116,6 @@ proc confirm::deck_lines {point found inputs} {
     return [list $lines $timing $rms]
 }
 
-# Write the deck on a point's header and netlist into a folder and return its path
-proc confirm::write_deck {point folder lines} {
-    set deck [list "* sro_core confirmation of the regeneration bench at [dict get $point corner], [dict get $point temp] C" \
-        ".include [dict get $point header]" ".include [dict get $point netlist]" {*}$lines ".end"]
-    set path [file join $folder confirm.sp]
-    kit::write_file $path [join $deck \n]\n
-    return $path
-}
-
 # Runs
 
 # Read one run's file, failing unless it holds finite values on the run's grid from 0 to the fall of QUENCH
@@ -292,7 +283,7 @@ proc confirm::run {point found inputs folders} {
         foreach name [run_names] {
             file delete [file join $folder $name.txt]
         }
-        dict set runs $folder [list $folder [write_deck $point $folder $lines]]
+        dict set runs $folder [list $folder [bench::write_deck $point confirm "confirmation of the regeneration bench" $lines $folder]]
     }
     set logs [kit::ngspice_all $runs 2]
     return [lmap folder $folders {figures $folder [dict get $logs $folder] $found $timing $inputs $rms}]

@@ -349,10 +349,7 @@ proc noise_check::main {} {
         set run [file join $folder $kind]
         file delete -force $run
         file mkdir $run
-        set path [file join $run noise_check.sp]
-        kit::write_file $path [join [list "* sro_core noise-sizing check with $kind at [dict get $point corner], [dict get $point temp] C" \
-            ".include [dict get $point header]" ".include [dict get $point netlist]" {*}$lines ".end"] \n]\n
-        dict set decks $kind [list $run $path]
+        dict set decks $kind [list $run [bench::write_deck $point noise_check "noise-sizing check with $kind" $lines $run]]
     }
     puts [format "noise_check: %s, %s C, CODE %s, TRIM %s (kept %s), %d sweep points, samples every %.1f ps" \
         [dict get $point corner] [dict get $point temp] [dict get $predicted point sa_code] $trim \
