@@ -288,6 +288,9 @@ which writes build/sizing/sro.dict and build/sizing/sizing.rst and copies the la
    * - ``-inductors``
      - the E12 values from 2.7 to 12 nH
      - inductances to study, in H, each within 2.7 to 12 nH
+   * - ``-regen_times``
+     - ``"60e-9 100e-9"``
+     - SR times to study, in s, each above 0 and below the 300 ns on-time
    * - ``-limits``
      - signoff/sro.limits.toml
      - corners and limits of the specification
@@ -304,7 +307,7 @@ which writes build/sizing/sro.dict and build/sizing/sizing.rst and copies the la
      - 5
      - ngspice runs at once, one thread each
 
-An input out of range, an unknown kit or corner, a missing or garbled table, a limits file without its rows or its tt corner at 27 C, or an ngspice error stops the run before the sizes and the page are written. Decks already written to build/sizing stay there.
+An input out of range, an unknown kit or corner, a missing or garbled table, a limits file without its rows or its tt corner at 27 C, or an ngspice error stops the run before the sizes and the page are written. Decks already written to build/sizing stay there. An SR time that is not a number, is 0 or below, or is not shorter than the on-time is refused before anything is simulated. Whether an SR time leaves the common mode time to settle depends on the quad and the switches that each design picks, so that is known only from the study: a design whose slowest point settles after REGEN is no design, and an SR time at which no inductance gives a design for that reason stops the run with the settling it needed (for example 299.9 ns, where REGEN comes 0.1 ns after QUENCH rises).
 
 build/sizing/sro.dict begins with a comment line and then holds key and value pairs: l, q and f0 of the tank, quad (finger counts, widths and lengths), mirror (the drawn unit's sizes, and the base, lsb, regen and reference counts), bank (unit side, switch width, fixed capacitance, and fixed_groups, the squares of one group of the fixed array in its mirrored halves), switches (short and side widths), bias (the reference's sizes), cycle (period, on-time and SR time), predictions (every figure at every point, the 16 codes' frequencies included) and area. sizing/netlist.tcl writes the netlist of the block from it (doc/netlist.rst).
 
@@ -338,24 +341,38 @@ Because the quad scales with its fingers at a fixed current a finger, one charac
 How the block is sized
 ~~~~~~~~~~~~~~~~~~~~~~
 
-At each inductance and SR time (60 and 100 ns) the engine takes these steps, twice over, so that the bank's loss enters the critical conductance and the area left by the rest of the block bounds the quad.
+At each inductance and SR time (60 and 100 ns unless ``-regen_times`` says otherwise) the engine takes these steps twice. The first pass picks the quad on a first guess of the loss and sizes the switches and the bank around it, so that the bank's loss enters the critical conductance. The second pass picks again at that loss and sizes each quad that its rules would take with the rest of its own design, the switches, the bank, the TRIM and the SR leg included; a quad fits when that design fits the area row, and the rules run again until they take a quad already sized. The pick and the area row therefore agree, and the design that the pass keeps is the one that was sized. Before this, the pick held the quad to the room left by a design whose SR leg was taken as large as its SA leg (198 units at 5.6 nH, against the 102 that it carries at 100 ns).
 
-#. The quad: for each of the twelve types and pfet finger counts from 8 to 384, the critical current at each point is where the quad's net Gm reaches G0, the inductor's Gp plus the bank's and the switches' loss and the loop-resistance allowance. The noise factor is F = (S_quad + 4 k T G0) / (4 k T Gp), and the merit is (Gm/I)/F with Gm/I = G0 / I_crit. The average current of each candidate comes from its own TRIM and SR legs as below. A quad keeps the tail if the tail node at the critical current lies 20 mV above the mirror unit's headroom at every point. The headroom is the drain voltage at which the unit carries 95 % of the current it carries at the reference unit's own drain voltage (VDS = VG), where the copy is exact. The pick rules are in the generated section.
+#. The quad: for each of the twelve types and pfet finger counts from 8 to 384, the critical current at each point is where the quad's net Gm reaches G0, the inductor's Gp plus the bank's and the switches' loss and the loop-resistance allowance. The noise factor is F = (S_quad + 4 k T G0) / (4 k T Gp), and the merit is (Gm/I)/F with Gm/I = G0 / I_crit. The average current of each candidate comes from its own TRIM and SR legs as below. A quad keeps the tail if the tail node lies 20 mV above the mirror unit's headroom at every point, both at the critical current and at the SA and SR currents together, so that a tail that leaves the headroom during regeneration counts against the quad. The headroom is the drain voltage at which the unit carries 95 % of the current it carries at the reference unit's own drain voltage (VDS = VG), where the copy is exact. The pick rules are in the generated section.
 #. The quench-off switches: the short between the pins and two side switches of a quarter of its width are the narrowest whole pfet fingers that release the tank from 1.2 V to 1 mV in 100 ns at the slowest point, from the slowest root of L, Rs and C with the switches' conductance across them. The on-resistance is that of a pfet whose source sits at VDD.
 #. The bank: for each switch width, the least unit side that covers the target capacitance at every point with a 0.4 % frequency margin at both ends, and the fixed array in the middle of the range that leaves. The switch with the least worst loss at the kept codes wins. The fixed array stacks cap_mim_m3_2 over cap_mim_m3_1 when the kit models the two alike.
 #. The SA leg: a base leg enabled by QUENCH and four binary TRIM bits, in mirror units, spanning the critical current of every point with a 5 % margin at both ends. At each point the kept code is the largest whose current stays below critical, as the gain loop keeps it.
 #. The SR leg: the largest number of mirror units that keeps the ON envelope of a 100 uV input below 50 mV at every point, but never fewer than take Gm 10 % above G0 everywhere. A weak-inversion pair's large-signal Gm goes as 1 - a^2/4 with a the amplitude over 2 n Vt, so it has fallen by 10 % near 45 mV at 27 C, and 50 mV is taken as the end of the linear range.
+#. The least ON envelope: a point whose ON envelope of a 100 uV input at the end of the on-time stays below 2 mV has not regenerated. It prints a miss in place of its ratio, and its ratio counts as 0 in the design's worst ratio, so the design misses the sensitivity row. The specification's release row takes 1 mV as the level below which the tank is quiet, and the detector of the next release has to tell an on-time that regenerated from a quiet tank, so the engine asks for twice that level. The SA window alone leaves 0.6 to 1.0 mV of a 100 uV input at 4.7 nH (the designs with SR times of 5 and 10 ns, where the quad cannot reach the SR gain at any point and the SR leg falls to its least size), so a design below 2 mV is one whose SR step has given almost no gain. The design of 5.6 nH ends at 4 to 56 mV.
 
-Once the inductance is chosen, the engine sizes that design again with each mirror-unit candidate (widths of 2 to 8 um and lengths of 0.5 to 4 um, each drawn in Magic for its cell size) and picks the unit with the least area whose tail stays 20 mV above its headroom at the SA and SR currents of every point within the area row. Without one, it takes the largest worst margin within the area row. When the pick differs from the drawn mirror_unit, the run says so, and the leaf cell's defaults must be redrawn at the pick before the study is taken.
+The SR time of each inductance is the one whose design meets the most rows other than the sensitivity row, then has the fewest points whose tail sits below the mirror unit's headroom at the SA or SR current, then gives the largest worst ratio at half a bank step. A shorter SR time needs a larger SR leg, whose current the tail cannot let flow at such a point, and a ratio there is a figure of the linear model: the prediction table marks it so, and the tail margins at both currents stand beside it.
+
+Once the inductance is chosen, the engine sizes that design again with each mirror-unit candidate (widths of 2 to 8 um and lengths of 0.5 to 4 um, each drawn in Magic for its cell size) and picks the unit with the least area whose tail stays 20 mV above its headroom at the SA and SR currents of every point within the area row. Without one, it takes the largest worst margin within the area row. When the pick differs from the drawn mirror_unit, the run says so, and the leaf cell's defaults are to be redrawn at the pick before the study is taken. Since the repairs of the SR time the run picks w 2 um, L 2 um while w 2 um, L 1 um is drawn: the room that the SR leg no longer takes lets the longer unit fit the area row at 5.6 nH (39870 um2), and it leaves the tail 212 mV below its headroom at the SR current at sf, -40 C against 269 mV. A scratch run of the whole study with that unit taken as drawn keeps 5.6 nH and 100 ns, picks it again, and predicts a worst ratio of 4.23 (3.81 at half a bank step) against 4.44 (4.01), with the tail below the headroom at 7 points against 8. The drawn unit stays at L 1 um for now, against that rule, because its gate capacitance would double on the mirror gate that sets the startup row (1.60 us at ss, 125 C against the 2 us limit in attempt 1), and because attempt 2 reworks the tail (doc/sensitivity.rst); the run's message stays until then.
 
 The loop-resistance allowance stands for the resistance in series with the tank capacitance that the layout adds: the tank straps, the contacts and the capacitor plates. A resistance r in series with C adds r (w0 C)^2 = r / (w0 L)^2 across the tank at resonance, in proportion to the inductor's own Rs, so the allowance is a share of G0 that the tiler must meet.
 
 The quench of the predictions holds Gm at 0 while the common mode settles, then at the kept code's Gm until REGEN, then at the Gm of the SA and SR currents until QUENCH falls. The ratio takes the effective window of that whole quench at the chosen code's offset and at half a bank step, and F at the SA current. The thermal bound takes the sized quad at the SA current that the 150 uA budget leaves after the bias and the SR leg, and lets the inductor's loss grow to all of that Gm but the other loss, up to the Gp of the lowest inductance of the study that fits the area row. It takes the whole on-time with the input on the tank.
 
+Studying the SR time
+~~~~~~~~~~~~~~~~~~~~
+
+The SR time trades the SA window against the SR step: a shorter step lengthens the window, which helps the points near tune, but needs a larger SR leg, whose share of the current stays near that of the longer step, and it shortens the effective window of the points half a bank step off. Every study prints the trade at the chosen inductance in its table "SR time at 5.6 nH" (30, 40, 60 and 100 ns, each sized with its own quad, legs and bank). To study other times, or the whole range of inductances at them, give them to the engine, with an output folder of its own so that the sizes that ``make netlist`` reads stay those of the committed study:
+
+.. code-block:: sh
+
+   tclsh sizing/sro.tcl -out build/sr_study -page doc/sizing.rst -regen_times "30e-9 45e-9" -inductors "4.7e-9 5.6e-9"
+
+The first run into a new folder simulates the quad, bank, mirror and bias figures again (a few minutes with five ngspice runs at once); later runs into it reuse them. build/sr_study/sizing.rst then holds the study, whose inductor table shows the SR time that each inductance kept, and build/sr_study/sro.dict its sizes. At 4.7 nH an SR time of 5 or 10 ns gives a design whose quad cannot reach the SR gain at any point: its ON envelope ends at 0.6 to 1.0 mV and every point prints a miss in place of its ratio.
+
 Limits of the engine
 ~~~~~~~~~~~~~~~~~~~~
 
-* The quad is characterised on an ideal tail, so a tail node below the mirror's headroom shows as a negative margin and is not simulated with the real mirror. The netlist's tail switch (doc/netlist.rst) drops a few mV more at the SR current, which the margins leave out.
+* The quad is characterised on an ideal tail, so a tail node below the mirror's headroom shows as a negative margin and is not simulated with the real mirror. The netlist's tail switch (doc/netlist.rst) drops a few mV more at the SR current, which the margins leave out. tests/test_sizing_regen.tcl holds the SR margin to a schematic .op of the block with its own mirror: at ff, 125 C (294 mV) the .op carries 608.4 uA against the engine's 606.4 uA and its tail gives a margin of 295 mV, and at sf, -40 C (-269 mV) it carries 305.1 of the 380.1 uA that the prediction assumes (80 %).
 * The average current takes the bias reference's VDD current and the legs. The leakage of the enable logic, about 2 uA at fs and ff, 125 C with QUENCH low in the netlist, is left out.
 * The noise of the whole window is taken at the SA current, and the SR step is taken as linear. The offset is held at its SA-state value through regeneration, while the tank moves toward its free-running frequency, which makes the ratio slightly optimistic.
 * The area is the sum of the drawn leaf cells' boxes, the bank units widened with their MIM and switch, and 30 % for routing. It is an estimate until the tiler exists, and the choice of inductance can turn on it.
@@ -376,47 +393,49 @@ Checks of the engine
      - source
      - tolerance
    * - critical current (uA)
-     - 167.4
-     - 168.3
+     - 169.9
+     - 170.6
      - kicked tank at three tail currents
      - 15 %
    * - SA-state resonance of code 7 (MHz)
-     - 403.893
-     - 403.890
+     - 404.497
+     - 404.493
      - .ac of the tank as built
      - 0.2 %
    * - noise factor F
-     - 2.347
-     - 2.270
+     - 2.233
+     - 2.156
      - .noise of the tank as built
      - 5 %
    * - release decay rate (1/us)
-     - 95.0
-     - 98.1
+     - 95.2
+     - 99.1
      - the tank as built, kicked with the switches on
      - 15 %
    * - common-mode settling at QUENCH rise (ns)
-     - 6.1
-     - 4.7
+     - 6.8
+     - 4.4
      - two quench cycles with the whole bank on
-     - 30 %
+     - 30 %, missed (miss:sizing_settle_tt27)
    * - SA-state resonance of code 5 (MHz)
-     - 410.155
-     - 410.155
+     - 410.964
+     - 410.964
      - hand, from the bank's capacitances
      - 1e-6
    * - thermal bound at a 300 uA SA current
-     - 10.312
-     - 10.312
+     - 10.341
+     - 10.341
      - hand, from the quad's figures
      - 1e-6
    * - thermal bound of the chosen design at tt, 27 C
-     - 8.082
-     - 8.082
+     - 8.056
+     - 8.056
      - hand, from the bound's printed inputs
      - 1e-6
 
-In the settling run, holds gated by QUENCH keep the bank's switch nodes at -0.048 V or above, while holds left on let them dip to -0.251 V as the common mode falls, which is review case R3. The test also holds the bound's binding row (area or current) in both orders and with the area limit just past the 5.6 nH design, the engine's picks in both orders, each limit just inside and just past, the switch sizing and loads by hand, and the refusals of an inductance outside the study, the kit nokit, an unknown option or corner, a missing or garbled table, and a limits file in other units, without its area row or without tt.
+Since the repairs of the SR time the 6.8 nH test design carries the quad of 128 pfet fingers with nfets of L 0.5 um at four times the pfet width, in place of 96 fingers at L 0.3 um and eight times. Its settling is predicted 54 % slow (6.8 against 4.4 ns); the earlier quad's was 29 % slow (6.1 against 4.7 ns), just inside the tolerance, so the engine's settling, which takes the quad's release from VDD onto 2 uA mirror units and scales it with the current a finger, runs slow by about a third or more at both. The case stays, as a listed miss.
+
+In the settling run, holds gated by QUENCH keep the bank's switch nodes at -0.044 V or above, while holds left on let them dip to -0.239 V as the common mode falls, which is review case R3. The test also holds the bound's binding row (area or current) in both orders and with the area limit just past the 5.6 nH design, the engine's picks in both orders, each limit just inside and just past, the switch sizing and loads by hand, and the refusals of an inductance outside the study, the kit nokit, an unknown option or corner, a missing or garbled table, and a limits file in other units, without its area row or without tt.
 
 .. The section below is generated by sizing/sro.tcl (make sizing). Edit the engine, not this text.
 
@@ -480,56 +499,56 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
      - current, sensitivity, area
    * - 5.6
      - 100
-     - 64 x 4 um, nfet x4 at L 0.5 um
-     - 4.60 (fs 125)
-     - 4.14 (fs 125)
-     - 1.24
-     - 143.3 (ff 125)
-     - 39722
-     - 85.0
+     - 64 x 4 um, nfet x4 at L 0.3 um
+     - 4.44 (fs 125)
+     - 4.01 (fs 125)
+     - 1.20
+     - 143.1 (fs 125)
+     - 39473
+     - 84.9
      - sensitivity
    * - 6.8
      - 100
-     - 96 x 4 um, nfet x8 at L 0.3 um
-     - 4.23 (fs 125)
-     - 3.72 (fs 125)
-     - 1.12
-     - 120.5 (fs 125)
-     - 40450
-     - 86.1
-     - sensitivity, area
+     - 128 x 4 um, nfet x4 at L 0.3 um
+     - 3.78 (fs 125)
+     - 3.39 (fs 125)
+     - 1.02
+     - 135.1 (fs 125)
+     - 38425
+     - 86.0
+     - sensitivity
    * - 8.2
      - 100
-     - 128 x 4 um, nfet x8 at L 0.3 um
-     - 3.33 (fs 125)
-     - 3.28 (fs 125)
-     - 0.98
-     - 116.7 (fs 125)
-     - 40877
-     - 91.2
-     - sensitivity, area
+     - 192 x 4 um, nfet x4 at L 0.3 um
+     - 2.95 (fs 125)
+     - 2.83 (fs 125)
+     - 0.85
+     - 133.4 (fs 125)
+     - 39820
+     - 89.9
+     - sensitivity
    * - 10.0
      - 100
-     - 128 x 4 um, nfet x8 at L 0.3 um
-     - 2.98 (fs 125)
-     - 2.94 (fs 125)
-     - 0.88
-     - 101.5 (fs 125)
-     - 38234
-     - 82.2
+     - 192 x 4 um, nfet x4 at L 0.5 um
+     - 2.78 (fs 125)
+     - 2.63 (fs 125)
+     - 0.79
+     - 118.6 (fs 125)
+     - 38871
+     - 81.3
      - sensitivity
    * - 12.0
      - 100
-     - 96 x 4 um, nfet x8 at L 0.5 um
-     - 3.05 (fs 125)
-     - 2.85 (fs 125)
-     - 0.86
-     - 84.5 (fs 125)
-     - 34416
-     - 93.8
+     - 128 x 4 um, nfet x8 at L 0.5 um
+     - 3.03 (fs 125)
+     - 2.82 (fs 125)
+     - 0.85
+     - 91.7 (fs 125)
+     - 38382
+     - 94.4
      - sensitivity
 
-The engine chose 5.6 nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio at half a bank step. It misses the sensitivity row, which stays on the pending list with these figures. The worst ratio is 4.60 at fs 125 with the chosen code's offset and 4.14 at fs 125 at half a bank step. The largest average current is 143.3 uA at ff 125, and the area is 39722 um2.
+The engine chose 5.6 nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio at half a bank step. It misses the sensitivity row, which stays on the pending list with these figures. The worst ratio is 4.44 at fs 125 with the chosen code's offset and 4.01 at fs 125 at half a bank step. The largest average current is 143.1 uA at fs 125, and the area is 39473 um2.
 
 .. list-table:: Sizes at 5.6 nH
    :header-rows: 1
@@ -541,31 +560,31 @@ The engine chose 5.6 nH, the inductance that meets the most rows other than the 
      - 256 um, L 0.35 um
      - 64 fingers of 4 um a device
    * - quad nfet
-     - 1024 um, L 0.5 um
+     - 1024 um, L 0.3 um
      - 512 fingers of 2 um a device
    * - mirror unit
      - 2.00 uA at tt, 27 C
      - w 2 um, L 1 um, switch L 0.15 um
    * - SA base leg
-     - 65 units
+     - 63 units
      - enabled by QUENCH
    * - TRIM LSB
      - 9 units
      - bits of 1, 2, 4 and 8 LSB
    * - TRIM step
-     - 13.0 % of the least critical current
+     - 13.4 % of the least critical current
      - 6 bits would hold a 5 % step
    * - SR leg
-     - 106 units
+     - 102 units
      - enabled by REGEN for the last 100 ns
    * - bank unit
-     - MIM 21.25 x 21.25 um, switch 64 um
+     - MIM 21.5 x 21.5 um, switch 64 um
      - 2^k units a bit
    * - bank unit at tt, 27 C
-     - on 458 fF, 24.9 uS; off 11.7 fF, 6.84 uS
+     - on 468 fF, 26.2 uS; off 11.7 fF, 6.85 uS
      - Gp is 1761 uS; the off loss is the holds' and pull-ups'
    * - fixed array
-     - 22.39 pF at tt
+     - 22.84 pF at tt
      - cap_mim_m3_2 stacked over cap_mim_m3_1
    * - quench-off short
      - 20 um
@@ -576,9 +595,9 @@ The engine chose 5.6 nH, the inductance that meets the most rows other than the 
 
 Every G0 carries a loop-resistance allowance of 20 mohm in series with the tank capacitance, which adds 99.2 uS at 5.6 nH (5.6 % of Gp). The tiler must hold the resistance of the tank straps, contacts and capacitor plates, summed around the loop from TANKP through the fixed array and back to TANKN, within that allowance. The bank's own switches are not part of it, because their loss is in the bank unit's figures.
 
-The 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 13.0 % of the least critical current. A step of 5 % would need 6 bits, which changes the port list. The block counts 156 devices after merging, against a budget of about 120.
+The 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 13.4 % of the least critical current. A step of 5 % would need 6 bits, which changes the port list. The block counts 156 devices after merging, against a budget of about 120.
 
-The quad is picked by the rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within 30 mV of the closest tail, within the current and area rows" from 144 candidates (nfet length, nfet over pfet width, pfet fingers). Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give.
+The quad is picked by the rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within 30 mV of the closest tail, within the current and area rows" from 144 candidates (nfet length, nfet over pfet width, pfet fingers). The second pass sized 9 of them with the rest of their designs, each with its own SA and SR legs, before the rules took one whose design fits the area row: the quad and its legs take 5331 um2 of the 5736 um2 that the rest of the design leaves within 40000 um2 after the routing share. Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give.
 
 .. list-table:: Quad at each point
    :header-rows: 1
@@ -595,170 +614,170 @@ The quad is picked by the rule "no quad keeps the tail in saturation at every po
      - best pfet fingers alone
      - gain over the fixed quad
    * - tt, -40 C
-     - 10.96
-     - 11.56
-     - 2.14
-     - 0.223
-     - 0.155
+     - 11.31
+     - 11.92
+     - 1.59
+     - 0.213
+     - 0.148
      - 0.299
-     - 11.0
-     - 2.22
-     - 192 (0.3 um, x1)
-     - 1.08
-   * - tt, 27 C
-     - 9.11
-     - 9.54
-     - 2.12
-     - 0.357
-     - 0.291
-     - 0.297
-     - 13.0
-     - 2.39
-     - 192 (0.3 um, x1)
-     - 1.09
-   * - tt, 125 C
-     - 6.87
-     - 7.46
-     - 2.15
-     - 0.521
-     - 0.460
-     - 0.248
-     - 16.5
-     - 2.66
-     - 96 (0.3 um, x4)
-     - 1.04
-   * - ss, -40 C
-     - 11.05
-     - 11.69
-     - 2.13
-     - 0.120
-     - 0.063
-     - 0.280
-     - 6.2
-     - 2.09
-     - 192 (0.3 um, x1)
-     - 1.08
-   * - ss, 27 C
-     - 9.24
-     - 9.68
-     - 2.10
-     - 0.258
-     - 0.201
-     - 0.289
-     - 6.4
-     - 2.20
-     - 192 (0.3 um, x1)
-     - 1.09
-   * - ss, 125 C
-     - 7.30
-     - 7.65
-     - 2.11
-     - 0.433
-     - 0.377
-     - 0.256
-     - 6.9
-     - 2.39
-     - 192 (0.3 um, x1)
-     - 1.08
-   * - ff, -40 C
-     - 10.88
-     - 11.47
-     - 2.15
-     - 0.331
-     - 0.250
-     - 0.318
-     - 11.2
-     - 2.23
-     - 192 (0.3 um, x1)
-     - 1.08
-   * - ff, 27 C
-     - 8.91
-     - 9.41
-     - 2.14
-     - 0.458
-     - 0.382
-     - 0.292
-     - 14.3
-     - 2.46
-     - 192 (0.3 um, x1)
-     - 1.07
-   * - ff, 125 C
-     - 5.96
-     - 7.22
-     - 2.21
-     - 0.595
-     - 0.530
-     - 0.242
-     - 19.6
-     - 2.99
-     - 48 (0.3 um, x8)
-     - 1.05
-   * - sf, -40 C
-     - 11.11
-     - 11.68
-     - 2.13
-     - 0.135
-     - 0.069
-     - 0.336
      - 11.4
-     - 2.17
-     - 192 (0.3 um, x1)
-     - 1.08
-   * - sf, 27 C
-     - 9.27
-     - 9.66
-     - 2.11
-     - 0.269
-     - 0.205
-     - 0.291
-     - 14.7
-     - 2.36
-     - 192 (0.3 um, x1)
-     - 1.10
-   * - sf, 125 C
-     - 7.33
-     - 7.61
+     - 2.26
+     - 384 (0.5 um, x8)
+     - 1.16
+   * - tt, 27 C
+     - 9.26
+     - 9.64
+     - 1.59
+     - 0.350
+     - 0.287
+     - 0.297
+     - 13.5
+     - 2.40
+     - 384 (0.5 um, x8)
+     - 1.17
+   * - tt, 125 C
+     - 6.91
+     - 7.45
+     - 1.63
+     - 0.522
+     - 0.462
+     - 0.248
+     - 17.2
+     - 2.64
+     - 128 (0.5 um, x8)
+     - 1.07
+   * - ss, -40 C
+     - 11.36
+     - 12.04
+     - 1.57
+     - 0.108
+     - 0.052
+     - 0.280
+     - 6.3
      - 2.13
-     - 0.440
-     - 0.379
+     - 384 (0.5 um, x8)
+     - 1.17
+   * - ss, 27 C
+     - 9.36
+     - 9.78
+     - 1.57
+     - 0.249
+     - 0.194
+     - 0.289
+     - 6.5
+     - 2.21
+     - 384 (0.5 um, x8)
+     - 1.19
+   * - ss, 125 C
+     - 7.33
+     - 7.64
+     - 1.60
+     - 0.429
+     - 0.376
+     - 0.256
+     - 7.0
+     - 2.37
+     - 384 (0.5 um, x8)
+     - 1.14
+   * - ff, -40 C
+     - 11.25
+     - 11.84
+     - 1.60
+     - 0.324
+     - 0.245
+     - 0.318
+     - 11.7
+     - 2.27
+     - 384 (0.5 um, x8)
+     - 1.15
+   * - ff, 27 C
+     - 9.07
+     - 9.52
+     - 1.61
+     - 0.455
+     - 0.381
+     - 0.292
+     - 15.0
+     - 2.48
+     - 384 (0.5 um, x8)
+     - 1.13
+   * - ff, 125 C
+     - 6.00
+     - 7.22
+     - 1.69
+     - 0.599
+     - 0.536
+     - 0.242
+     - 20.6
+     - 2.97
+     - 32 (0.3 um, x8)
+     - 1.03
+   * - sf, -40 C
+     - 11.43
+     - 12.04
+     - 1.57
+     - 0.131
+     - 0.067
+     - 0.336
+     - 12.0
+     - 2.20
+     - 384 (0.5 um, x8)
+     - 1.18
+   * - sf, 27 C
+     - 9.40
+     - 9.76
+     - 1.57
+     - 0.269
+     - 0.207
+     - 0.291
+     - 15.5
+     - 2.37
+     - 384 (0.5 um, x8)
+     - 1.19
+   * - sf, 125 C
+     - 7.35
+     - 7.60
+     - 1.60
+     - 0.445
+     - 0.386
      - 0.232
-     - 20.3
-     - 2.67
-     - 192 (0.3 um, x1)
-     - 1.09
+     - 21.3
+     - 2.65
+     - 384 (0.5 um, x8)
+     - 1.17
    * - fs, -40 C
-     - 10.78
-     - 11.41
-     - 2.16
-     - 0.315
-     - 0.246
+     - 11.16
+     - 11.78
+     - 1.60
+     - 0.300
+     - 0.233
      - 0.255
      - 8.1
-     - 2.23
-     - 192 (0.3 um, x1)
-     - 1.08
+     - 2.26
+     - 384 (0.5 um, x8)
+     - 1.14
    * - fs, 27 C
-     - 8.69
-     - 9.37
-     - 2.14
-     - 0.445
-     - 0.378
+     - 8.85
+     - 9.48
+     - 1.61
+     - 0.433
+     - 0.368
      - 0.269
-     - 7.9
-     - 2.36
-     - 96 (0.3 um, x4)
-     - 1.06
+     - 8.0
+     - 2.37
+     - 192 (0.5 um, x8)
+     - 1.08
    * - fs, 125 C
-     - 5.14
-     - 7.10
-     - 2.25
-     - 0.564
-     - 0.508
+     - 5.19
+     - 7.11
+     - 1.72
+     - 0.553
+     - 0.501
      - 0.257
      - 5.8
-     - 2.92
+     - 2.96
      - 32 (0.3 um, x8)
-     - 1.17
+     - 1.15
 
 .. list-table:: Tail margin over the drawn mirror unit's headroom
    :header-rows: 1
@@ -767,54 +786,54 @@ The quad is picked by the rule "no quad keeps the tail in saturation at every po
      - at the SA current (mV)
      - at the SR current (mV)
    * - tt, -40 C
-     - -76
-     - -143
+     - -86
+     - -151
    * - tt, 27 C
-     - 60
-     - -6
+     - 54
+     - -10
    * - tt, 125 C
-     - 273
-     - 211
+     - 274
+     - 214
    * - ss, -40 C
-     - -160
-     - -217
+     - -172
+     - -228
    * - ss, 27 C
-     - -31
-     - -88
+     - -41
+     - -96
    * - ss, 125 C
-     - 176
-     - 121
+     - 173
+     - 120
    * - ff, -40 C
-     - 13
-     - -68
+     - 6
+     - -72
    * - ff, 27 C
-     - 165
+     - 163
      - 89
    * - ff, 125 C
-     - 353
-     - 288
+     - 358
+     - 294
    * - sf, -40 C
-     - -201
-     - -267
+     - -205
+     - -269
    * - sf, 27 C
      - -22
-     - -86
+     - -84
    * - sf, 125 C
-     - 208
-     - 147
+     - 213
+     - 154
    * - fs, -40 C
-     - 60
-     - -9
+     - 45
+     - -22
    * - fs, 27 C
-     - 176
-     - 109
+     - 164
+     - 99
    * - fs, 125 C
-     - 307
-     - 251
+     - 296
+     - 244
 
 The engine then sizes the design at 5.6 nH again with each mirror-unit candidate and picks the unit by the rule "no unit within the area row keeps the tail 20 mV above its headroom at every point, so the largest worst margin within the area row". The headroom of a unit is the drain voltage at which it carries 95 % of the current it carries at the reference unit's own drain voltage (VDS = VG), from the sweeps of sizing/bias.tcl. Below the knee, the lvt device's output conductance still costs several per cent for each 0.1 V, so a longer unit holds its current better than a wider one.
 
-.. list-table:: Mirror-unit candidates, chosen: w2, l1
+.. list-table:: Mirror-unit candidates, chosen: w2, l2
    :header-rows: 1
 
    * - unit
@@ -826,27 +845,27 @@ The engine then sizes the design at 5.6 nH again with each mirror-unit candidate
    * - w 2 um, L 0.5 um
      - 1.45 x 3.10
      - 0.356
-     - 40825
-     - -204 at sf, -40 C
-     - -266 at sf, -40 C
+     - 39571
+     - -228 at sf, -40 C
+     - -292 at sf, -40 C
    * - w 4 um, L 0.5 um
      - 1.45 x 5.11
      - 0.378
-     - 40326
-     - -239 at sf, -40 C
-     - -304 at sf, -40 C
+     - 39662
+     - -283 at ss, -40 C
+     - -350 at sf, -40 C
    * - w 2 um, L 1 um
      - 1.95 x 3.10
      - 0.336
-     - 39722
-     - -201 at sf, -40 C
-     - -267 at sf, -40 C
+     - 39473
+     - -205 at sf, -40 C
+     - -269 at sf, -40 C
    * - w 4 um, L 1 um
      - 1.95 x 5.11
      - 0.353
-     - 40872
-     - -242 at sf, -40 C
-     - -312 at sf, -40 C
+     - 39920
+     - -284 at ss, -40 C
+     - -355 at sf, -40 C
    * - w 8 um, L 1 um
      - 1.95 x 9.11
      - 0.352
@@ -856,15 +875,15 @@ The engine then sizes the design at 5.6 nH again with each mirror-unit candidate
    * - w 2 um, L 2 um
      - 2.95 x 3.10
      - 0.225
-     - 40841
-     - -94 at sf, -40 C
-     - -158 at sf, -40 C
+     - 39870
+     - -141 at sf, -40 C
+     - -212 at sf, -40 C
    * - w 4 um, L 2 um
      - 2.95 x 5.11
      - 0.240
-     - 42309
-     - -175 at ss, -40 C
-     - -243 at sf, -40 C
+     - 44210
+     - -118 at ss, -40 C
+     - -176 at sf, -40 C
    * - w 8 um, L 2 um
      - 2.95 x 9.11
      - 0.292
@@ -874,9 +893,9 @@ The engine then sizes the design at 5.6 nH again with each mirror-unit candidate
    * - w 4 um, L 4 um
      - 4.95 x 5.11
      - 0.188
-     - 49789
-     - -25 at ss, -40 C
-     - -78 at ss, -40 C
+     - 48696
+     - -49 at ss, -40 C
+     - -104 at ss, -40 C
    * - w 8 um, L 4 um
      - 4.95 x 9.11
      - 0.151
@@ -901,264 +920,280 @@ The engine then sizes the design at 5.6 nH again with each mirror-unit candidate
      - thermal bound
      - ratio at 30 uV, chosen / half step
      - ON envelope, linear (mV)
+     - tail margin at SA / SR (mV)
      - average current (uA)
      - release (ns)
      - frequency error (%)
    * - tt, -40 C
-     - 187.5
+     - 182.3
      - 2
-     - 4.2
-     - 12
-     - 125.1
+     - 3.8
+     - 11.6
+     - 124.8
      - 80.4
      - 7
-     - -0.47
-     - 1.64
-     - 8.46 / 6.71
-     - 9.52
-     - 2.54 / 2.01
-     - 25.3
-     - 83.8
-     - 68.3
-     - 0.332
+     - -0.30
+     - 1.68
+     - 8.49 / 6.56 (linear model)
+     - 9.44
+     - 2.55 / 1.97 (linear model)
+     - 25.6
+     - -86 / -151
+     - 81.6
+     - 68.1
+     - 0.216
    * - tt, 27 C
-     - 229.3
+     - 226.6
      - 5
-     - 4.0
-     - 11.5
-     - 161.7
-     - 91.0
+     - 4.6
+     - 11.8
+     - 166.0
+     - 91.7
      - 7
      - -0.32
-     - 1.64
-     - 7.41 / 5.70
-     - 8.08
-     - 2.22 / 1.71
-     - 11.4
-     - 93.9
-     - 72.6
-     - 0.267
+     - 1.68
+     - 7.42 / 5.61 (linear model)
+     - 8.06
+     - 2.22 / 1.68 (linear model)
+     - 10.4
+     - 54 / -10
+     - 91.9
+     - 72.4
+     - 0.207
    * - tt, 125 C
-     - 313.4
+     - 313.5
      - 10
-     - 3.5
-     - 11.3
-     - 216.4
-     - 104.8
+     - 4.8
+     - 12.1
+     - 226.5
+     - 106.0
      - 7
-     - -0.50
-     - 1.63
-     - 6.14 / 4.68
+     - -0.60
+     - 1.67
+     - 6.11 / 4.63
      - 6.66
-     - 1.84 / 1.40
-     - 5.8
-     - 118.2
-     - 77.0
-     - 0.270
+     - 1.83 / 1.39
+     - 5.2
+     - 274 / 214
+     - 116.2
+     - 76.8
+     - 0.248
    * - ss, -40 C
-     - 178.2
+     - 173.5
      - 4
-     - 5.6
-     - 14
-     - 161.7
-     - 90.2
-     - 1
-     - -1.19
-     - 1.84
-     - 7.88 / 6.43
-     - 9.76
-     - 2.37 / 1.93
-     - 10.9
-     - 73.4
-     - 75.8
-     - 0.431
-   * - ss, 27 C
-     - 213.6
-     - 7
-     - 6.1
+     - 5.0
      - 13.1
-     - 208.0
-     - 101.0
+     - 161.8
+     - 90.4
      - 1
-     - -0.99
-     - 1.84
-     - 7.18 / 5.47
+     - -0.97
+     - 1.89
+     - 8.21 / 6.25 (linear model)
+     - 9.70
+     - 2.46 / 1.88 (linear model)
+     - 11.0
+     - -172 / -228
+     - 71.7
+     - 76.6
+     - 0.355
+   * - ss, 27 C
+     - 211.0
+     - 7
+     - 6.4
+     - 12.8
+     - 212.9
+     - 101.9
+     - 1
+     - -0.95
+     - 1.88
+     - 7.24 / 5.35 (linear model)
      - 8.36
-     - 2.15 / 1.64
-     - 5.9
-     - 81.8
-     - 80.5
-     - 0.406
-   * - ss, 125 C
-     - 271.4
-     - 12
-     - 1.8
-     - 10.3
-     - 253.2
-     - 114.6
-     - 1
-     - -1.08
-     - 1.84
-     - 5.88 / 4.49
-     - 7.05
-     - 1.76 / 1.35
-     - 4.6
-     - 101.5
-     - 85.0
-     - 0.400
-   * - ff, -40 C
-     - 189.1
-     - 0
-     - 5.9
-     - 11.5
-     - 101.2
-     - 72.1
-     - 14
-     - 1.07
-     - 1.45
-     - 7.68 / 7.05
-     - 9.47
-     - 2.30 / 2.11
-     - 56.2
-     - 91.3
-     - 62.7
-     - 0.002
-   * - ff, 27 C
-     - 237.1
-     - 3
-     - 2.8
-     - 10.3
-     - 131.4
-     - 82.8
-     - 14
-     - 1.13
-     - 1.45
-     - 6.43 / 5.93
-     - 7.99
-     - 1.93 / 1.78
-     - 22.1
-     - 104.2
-     - 67.3
-     - 0.057
-   * - ff, 125 C
-     - 371.5
-     - 9
-     - 2.8
-     - 11
-     - 179.1
-     - 95.9
-     - 14
-     - 0.65
-     - 1.45
-     - 5.61 / 4.71
-     - 6.29
-     - 1.68 / 1.41
-     - 8.9
-     - 143.3
-     - 71.9
-     - 0.013
-   * - sf, -40 C
-     - 185.5
-     - 2
-     - 7.0
-     - 14.9
-     - 130.5
-     - 80.9
-     - 14
-     - 1.22
-     - 1.46
-     - 7.63 / 7.19
-     - 9.57
-     - 2.29 / 2.16
-     - 20.1
+     - 2.17 / 1.61 (linear model)
+     - 5.6
+     - -41 / -96
+     - 80.3
      - 80.4
-     - 77.4
-     - 0.099
-   * - sf, 27 C
-     - 228.5
-     - 5
-     - 5.9
-     - 13.4
-     - 165.8
-     - 90.9
+     - 0.341
+   * - ss, 125 C
+     - 270.5
+     - 12
+     - 2.6
+     - 10.6
+     - 265.4
+     - 116.3
+     - 1
+     - -1.15
+     - 1.88
+     - 5.82 / 4.42
+     - 7.07
+     - 1.75 / 1.33
+     - 4.1
+     - 173 / 120
+     - 100.0
+     - 84.9
+     - 0.374
+   * - ff, -40 C
+     - 183.6
+     - 0
+     - 6.1
+     - 11.5
+     - 101.0
+     - 72.0
      - 14
-     - 1.40
-     - 1.46
-     - 6.20 / 6.09
-     - 8.09
-     - 1.86 / 1.83
-     - 10.1
-     - 91.6
-     - 79.1
-     - 0.166
-   * - sf, 125 C
-     - 302.6
-     - 10
-     - 1.9
-     - 11.2
-     - 205.3
-     - 103.4
+     - 1.18
+     - 1.49
+     - 7.44 / 6.91 (linear model)
+     - 9.38
+     - 2.23 / 2.07 (linear model)
+     - 56.1
+     - 6 / -72
+     - 88.6
+     - 62.5
+     - 0.113
+   * - ff, 27 C
+     - 234.3
+     - 3
+     - 3.8
+     - 10.8
+     - 133.9
+     - 83.1
      - 14
-     - 1.27
-     - 1.46
-     - 5.26 / 4.97
-     - 6.68
-     - 1.58 / 1.49
-     - 6.8
-     - 115.8
-     - 80.8
-     - 0.168
-   * - fs, -40 C
-     - 185.7
+     - 1.08
+     - 1.49
+     - 6.49 / 5.86
+     - 7.94
+     - 1.95 / 1.76
+     - 20.2
+     - 163 / 89
+     - 101.7
+     - 67.1
+     - 0.116
+   * - ff, 125 C
+     - 371.8
+     - 9
+     - 4.2
+     - 11.9
+     - 186.8
+     - 96.8
+     - 14
+     - 0.55
+     - 1.48
+     - 5.72 / 4.68
+     - 6.29
+     - 1.72 / 1.40
+     - 7.7
+     - 358 / 294
+     - 140.8
+     - 71.6
+     - 0.038
+   * - sf, -40 C
+     - 181.2
      - 2
-     - 2.4
-     - 10.1
-     - 126.0
+     - 7.2
+     - 14.5
+     - 131.0
+     - 81.0
+     - 14
+     - 1.36
+     - 1.49
+     - 7.31 / 7.05 (linear model)
+     - 9.49
+     - 2.19 / 2.12 (linear model)
+     - 19.7
+     - -205 / -269
+     - 78.4
+     - 77.2
+     - 0.207
+   * - sf, 27 C
+     - 226.8
+     - 5
+     - 6.9
+     - 13.9
+     - 171.9
+     - 91.9
+     - 14
+     - 1.37
+     - 1.49
+     - 6.25 / 6.01 (linear model)
+     - 8.06
+     - 1.87 / 1.80 (linear model)
+     - 8.9
+     - -22 / -84
+     - 89.6
+     - 78.8
+     - 0.220
+   * - sf, 125 C
+     - 304.0
+     - 10
+     - 3.6
+     - 12.1
+     - 216.2
+     - 104.6
+     - 14
+     - 1.14
+     - 1.49
+     - 5.47 / 4.94
+     - 6.67
+     - 1.64 / 1.48
+     - 5.8
+     - 213 / 154
+     - 113.9
+     - 80.5
+     - 0.185
+   * - fs, -40 C
+     - 179.5
+     - 2
+     - 1.5
+     - 9.63
+     - 124.8
      - 81.3
      - 1
-     - -1.44
-     - 1.83
-     - 7.11 / 6.25
-     - 9.55
-     - 2.13 / 1.87
-     - 25.9
-     - 84.7
-     - 62.6
-     - 0.315
+     - -1.23
+     - 1.88
+     - 7.42 / 6.08 (linear model)
+     - 9.49
+     - 2.23 / 1.82 (linear model)
+     - 27.5
+     - 45 / -22
+     - 82.5
+     - 63.3
+     - 0.461
    * - fs, 27 C
-     - 230.1
+     - 226.1
      - 5
-     - 3.4
+     - 3.5
      - 10.3
-     - 165.9
-     - 92.5
+     - 168.5
+     - 93.1
      - 1
-     - -1.35
-     - 1.83
-     - 6.28 / 5.31
-     - 8.14
-     - 1.88 / 1.59
-     - 10.8
-     - 95.0
-     - 68.3
-     - 0.374
+     - -1.31
+     - 1.88
+     - 6.34 / 5.21
+     - 8.13
+     - 1.90 / 1.56
+     - 10.4
+     - 164 / 99
+     - 93.0
+     - 69.1
+     - 0.460
    * - fs, 125 C
-     - 384.2
-     - 12
-     - 4.8
-     - 11
-     - 223.3
-     - 104.8
+     - 381.0
+     - 13
+     - 0.2
+     - 8.82
+     - 210.6
+     - 106.1
      - 0
-     - 1.56
-     - 1.82
-     - 4.60 / 4.14
-     - 6.33
-     - 1.38 / 1.24
-     - 5.2
-     - 139.5
-     - 75.5
-     - 0.273
+     - 1.62
+     - 1.87
+     - 4.44 / 4.01
+     - 6.37
+     - 1.33 / 1.20
+     - 6.8
+     - 296 / 244
+     - 143.1
+     - 75.4
+     - 0.333
 
 The thermal bound assumes that the SA current goes wholly into Gm and that the inductor takes all of Gm but the other loss of the design (bank, quench-off switches and loop allowance), over a window of the whole 300 ns on-time with the 100 uV input on the tank. The current row gives the SA budget, the 150 uA limit less the bias and the SR leg's share, spread over the on-time. The area row holds Gp to at most 1.761 mS, the Gp of 5.6 nH, because that is the lowest inductance of the study whose design fits the area row of 40000 um2. Where the budget's Gm less the other loss would pass that cap, the area row binds and the bound takes the lower current that reaches it, with that current's noise factor. The area row binds at 15 of the 15 points.
 
@@ -1177,172 +1212,174 @@ The thermal bound assumes that the SA current goes wholly into Gm and that the i
      - binding row
      - bound
    * - tt, -40 C
-     - 400.4
-     - 187.5
-     - 2.054
+     - 403.3
+     - 182.3
+     - 2.061
      - 1.761 (5.6 nH)
-     - 292.9
+     - 299.8
      - 1.761
-     - 2.265
+     - 2.301
      - 300
      - area
-     - 9.52
+     - 9.44
    * - tt, 27 C
-     - 407.3
-     - 229.3
-     - 2.089
+     - 409.9
+     - 226.6
+     - 2.098
      - 1.761 (5.6 nH)
-     - 328.3
+     - 337.2
      - 1.761
-     - 2.439
+     - 2.456
      - 300
      - area
-     - 8.08
+     - 8.06
    * - tt, 125 C
-     - 408.5
-     - 313.4
-     - 2.153
+     - 411.1
+     - 313.5
+     - 2.165
      - 1.761 (5.6 nH)
-     - 391.7
+     - 404.1
      - 1.761
-     - 2.707
+     - 2.706
      - 300
      - area
      - 6.66
    * - ss, -40 C
-     - 423.5
-     - 178.2
-     - 1.970
+     - 425.7
+     - 173.5
+     - 1.971
      - 1.761 (5.6 nH)
-     - 209.1
+     - 210.6
      - 1.761
-     - 2.153
+     - 2.178
      - 300
      - area
-     - 9.76
+     - 9.70
    * - ss, 27 C
-     - 427.8
-     - 213.6
-     - 1.973
+     - 429.9
+     - 211.0
+     - 1.975
      - 1.761 (5.6 nH)
-     - 212.1
+     - 213.9
      - 1.761
-     - 2.277
+     - 2.282
      - 300
      - area
      - 8.36
    * - ss, 125 C
-     - 428.2
-     - 271.4
-     - 1.982
+     - 430.3
+     - 270.5
+     - 1.984
      - 1.761 (5.6 nH)
-     - 220.9
+     - 223.4
      - 1.761
-     - 2.417
+     - 2.405
      - 300
      - area
-     - 7.05
+     - 7.07
    * - ff, -40 C
-     - 373.5
-     - 189.1
-     - 2.057
+     - 377.1
+     - 183.6
+     - 2.066
      - 1.761 (5.6 nH)
-     - 295.6
+     - 305.3
      - 1.761
-     - 2.290
+     - 2.333
      - 300
      - area
-     - 9.47
+     - 9.38
    * - ff, 27 C
-     - 383.2
-     - 237.1
-     - 2.112
+     - 386.5
+     - 234.3
+     - 2.124
      - 1.761 (5.6 nH)
-     - 350.8
+     - 363.3
      - 1.761
-     - 2.499
+     - 2.525
      - 300
      - area
-     - 7.99
+     - 7.94
    * - ff, 125 C
-     - 383.5
-     - 371.5
-     - 2.213
+     - 386.8
+     - 371.8
+     - 2.231
      - 1.761 (5.6 nH)
-     - 452.5
+     - 469.8
      - 1.761
-     - 3.035
+     - 3.037
      - 300
      - area
      - 6.29
    * - sf, -40 C
-     - 404.3
-     - 185.5
-     - 2.061
+     - 407.0
+     - 181.2
+     - 2.071
      - 1.761 (5.6 nH)
-     - 299.7
+     - 309.7
      - 1.761
-     - 2.238
+     - 2.277
      - 300
      - area
-     - 9.57
+     - 9.49
    * - sf, 27 C
-     - 409.8
-     - 228.5
-     - 2.119
+     - 412.4
+     - 226.8
+     - 2.132
      - 1.761 (5.6 nH)
-     - 358.6
+     - 371.6
      - 1.761
-     - 2.433
+     - 2.456
      - 300
      - area
-     - 8.09
+     - 8.06
    * - sf, 125 C
-     - 410.8
-     - 302.6
-     - 2.217
+     - 413.4
+     - 304.0
+     - 2.235
      - 1.761 (5.6 nH)
-     - 456.6
+     - 474.6
      - 1.761
-     - 2.691
+     - 2.702
      - 300
      - area
-     - 6.68
+     - 6.67
    * - fs, -40 C
-     - 399.0
-     - 185.7
-     - 2.002
+     - 401.9
+     - 179.5
+     - 2.004
      - 1.761 (5.6 nH)
-     - 241.2
+     - 242.7
      - 1.761
-     - 2.250
+     - 2.279
      - 300
      - area
-     - 9.55
+     - 9.49
    * - fs, 27 C
-     - 405.6
-     - 230.1
-     - 2.000
+     - 408.3
+     - 226.1
+     - 2.001
      - 1.761 (5.6 nH)
-     - 238.7
+     - 240.6
      - 1.761
-     - 2.404
+     - 2.410
      - 300
      - area
-     - 8.14
+     - 8.13
    * - fs, 125 C
-     - 400.6
-     - 384.2
+     - 403.4
+     - 381.0
      - 1.976
      - 1.761 (5.6 nH)
-     - 215.2
+     - 215.3
      - 1.761
-     - 2.997
+     - 2.962
      - 300
      - area
-     - 6.33
+     - 6.37
 
-The SR leg is the largest that keeps the ON envelope of a 100 uV input below 50 mV at every point, where the quad's large-signal Gm has fallen by about 10 %, but never less than takes Gm 10 % above G0. Taken as linear, the envelope at the end of the on-time runs from 4.6 mV to 56.2 mV, because the SR leg is fixed while Gm/I moves with the corner. At 1 of the 15 points (ff, -40 C) it passes 50 mV, so the ratio there is a figure of the linear model.
+The SR leg is the largest that keeps the ON envelope of a 100 uV input below 50 mV at every point, where the quad's large-signal Gm has fallen by about 10 %, but never less than takes Gm 10 % above G0. Taken as linear, the envelope at the end of the on-time runs from 4.1 mV to 56.1 mV, because the SR leg is fixed while Gm/I moves with the corner. At 1 of the 15 points (ff, -40 C) it passes 50 mV, so the ratio there is a figure of the linear model. A point whose envelope stays below 2 mV has not regenerated and prints a miss in place of its ratio; this design has none.
+
+Where the tail node sits below the mirror unit's headroom at the SA or at the SR current, the leg cannot carry the current that the prediction assumes, so the ratio there is marked as a figure of the linear model; that holds at 8 of the 15 points. The quad pick counts the lesser of the two margins at each point.
 
 The rise times run from 1 to 100 mV, under the SR step and under a slope from the SA to the SR Gm over the SR time starting from a least envelope of 0.1 mV. The bank code is the one whose SA-state resonance is closest to 403.5 MHz, and the frequency error is the free-running one at the SR current.
 
@@ -1354,69 +1391,120 @@ The rise times run from 1 to 100 mV, under the SR step and under a slope from th
      - free-running (MHz)
      - shift (%)
    * - 0
-     - 427.93
-     - 427.03
-     - 0.21
+     - 428.58
+     - 427.97
+     - 0.14
    * - 1
-     - 424.12
-     - 423.24
-     - 0.21
+     - 424.66
+     - 424.06
+     - 0.14
    * - 2
-     - 420.40
-     - 419.54
-     - 0.20
+     - 420.84
+     - 420.26
+     - 0.14
    * - 3
-     - 416.78
-     - 415.94
-     - 0.20
+     - 417.12
+     - 416.56
+     - 0.14
    * - 4
-     - 413.25
-     - 412.44
-     - 0.20
+     - 413.50
+     - 412.95
+     - 0.13
    * - 5
-     - 409.81
-     - 409.02
-     - 0.19
+     - 409.97
+     - 409.43
+     - 0.13
    * - 6
-     - 406.46
-     - 405.68
-     - 0.19
+     - 406.53
+     - 406.01
+     - 0.13
    * - 7
      - 403.18
-     - 402.42
-     - 0.19
+     - 402.67
+     - 0.13
    * - 8
-     - 399.98
-     - 399.24
-     - 0.19
+     - 399.90
+     - 399.41
+     - 0.12
    * - 9
-     - 396.86
-     - 396.14
-     - 0.18
+     - 396.71
+     - 396.22
+     - 0.12
    * - 10
-     - 393.81
+     - 393.59
      - 393.11
-     - 0.18
+     - 0.12
    * - 11
-     - 390.83
-     - 390.14
-     - 0.18
+     - 390.54
+     - 390.08
+     - 0.12
    * - 12
-     - 387.92
-     - 387.24
-     - 0.17
+     - 387.56
+     - 387.11
+     - 0.12
    * - 13
-     - 385.06
-     - 384.41
-     - 0.17
+     - 384.65
+     - 384.21
+     - 0.12
    * - 14
-     - 382.28
-     - 381.63
-     - 0.17
+     - 381.81
+     - 381.38
+     - 0.11
    * - 15
-     - 379.55
-     - 378.92
-     - 0.17
+     - 379.02
+     - 378.60
+     - 0.11
+
+The SR time trades the SA window against the SR step. The engine sizes the chosen inductance again at each SR time below, with its own quad, legs and bank, as "tclsh sizing/sro.tcl -regen_times" would with one time. The study above picks between 60 and 100 ns at each inductance: the design that meets the most rows other than the sensitivity row, then the one with the fewest points whose tail leaves the mirror unit's headroom, then the largest worst ratio at half a bank step.
+
+.. list-table:: SR time at 5.6 nH
+   :header-rows: 1
+
+   * - SR time (ns)
+     - SR leg (units)
+     - SA window at tt, 27 C (ns)
+     - ratio at tt, 27 C, chosen / half step
+     - worst ratio, chosen offset
+     - worst ratio, half-step offset
+     - largest current (uA)
+     - area (um2)
+     - least tail margin at SR (mV)
+   * - 30
+     - 336
+     - 265
+     - 7.85 / 5.58 (linear model)
+     - 4.36 (fs 125)
+     - 4.01 (fs 125)
+     - 138.3 (ff 125)
+     - 43369
+     - -319 (sf, -40 C)
+   * - 40
+     - 276
+     - 258
+     - 7.67 / 5.29 (linear model)
+     - 4.39 (fs 125)
+     - 3.69 (fs 125)
+     - 146.8 (fs 125)
+     - 39834
+     - -349 (sf, -40 C)
+   * - 60
+     - 182
+     - 237
+     - 7.42 / 5.49 (linear model)
+     - 4.10 (fs 125)
+     - 4.07 (fs 125)
+     - 144.8 (ff 125)
+     - 39615
+     - -343 (sf, -40 C)
+   * - 100
+     - 102
+     - 197
+     - 7.42 / 5.61 (linear model)
+     - 4.44 (fs 125)
+     - 4.01 (fs 125)
+     - 143.1 (fs 125)
+     - 39473
+     - -269 (sf, -40 C)
 
 .. list-table:: Current and common mode at each point
    :header-rows: 1
@@ -1434,184 +1522,184 @@ The rise times run from 1 to 100 mV, under the SR step and under a slope from th
      - kick of a 0.1 % mismatch (uV)
      - side-switch leakage (uA)
    * - tt, -40 C
-     - 53.9
-     - 22.9
+     - 52.6
+     - 22.1
      - 6.9
-     - 83.8
+     - 81.6
      - 0.44
-     - 1.02
-     - 11.9
-     - 5.7
-     - 2.8
-     - 2.55
+     - 0.85
+     - 11.6
+     - 4.8
+     - 2.4
+     - 2.49
      - 0.00
    * - tt, 27 C
-     - 66.1
-     - 21.2
+     - 64.9
+     - 20.4
      - 6.6
-     - 93.9
+     - 91.9
      - 0.34
-     - 0.70
-     - 8.9
-     - 3.2
-     - 1.6
-     - 3.13
+     - 0.59
+     - 8.8
+     - 2.7
+     - 1.4
+     - 3.07
      - 0.00
    * - tt, 125 C
-     - 90.7
-     - 20.7
+     - 89.5
+     - 19.9
      - 6.8
-     - 118.2
+     - 116.2
      - 0.21
-     - 0.42
-     - 5.5
-     - 1.4
-     - 0.7
-     - 4.29
+     - 0.37
+     - 5.4
+     - 1.2
+     - 0.6
+     - 4.24
      - 0.20
    * - ss, -40 C
-     - 50.4
-     - 17.6
+     - 49.4
+     - 17.0
      - 5.3
-     - 73.4
+     - 71.7
      - 0.54
-     - 1.55
-     - 16.3
-     - 9.2
-     - 4.6
-     - 2.39
+     - 1.28
+     - 16.0
+     - 7.8
+     - 3.9
+     - 2.34
      - 0.00
    * - ss, 27 C
-     - 60.2
-     - 16.6
+     - 59.2
+     - 16.0
      - 5.1
-     - 81.8
+     - 80.3
      - 0.43
-     - 1.06
-     - 12.8
-     - 5.3
-     - 2.7
-     - 2.85
+     - 0.89
+     - 12.6
+     - 4.5
+     - 2.2
+     - 2.81
      - 0.00
    * - ss, 125 C
-     - 80.0
-     - 16.3
+     - 79.0
+     - 15.7
      - 5.2
-     - 101.5
+     - 100.0
      - 0.29
-     - 0.66
-     - 8.5
-     - 2.5
-     - 1.2
-     - 3.79
-     - 0.04
-   * - ff, -40 C
-     - 53.4
-     - 29.0
-     - 8.9
-     - 91.3
-     - 0.35
-     - 0.60
-     - 8.1
-     - 3.4
-     - 1.7
-     - 2.53
-     - 0.00
-   * - ff, 27 C
-     - 69.1
-     - 26.6
-     - 8.5
-     - 104.2
-     - 0.25
-     - 0.43
-     - 5.7
-     - 1.9
-     - 0.9
-     - 3.27
-     - 0.03
-   * - ff, 125 C
-     - 108.3
-     - 26.2
-     - 8.7
-     - 143.3
-     - 0.14
-     - 0.26
-     - 3.3
-     - 0.7
-     - 0.4
-     - 4.60
-     - 1.06
-   * - sf, -40 C
-     - 51.7
-     - 22.0
-     - 6.7
-     - 80.4
-     - 0.59
-     - 1.45
-     - 14.0
+     - 0.56
      - 8.4
-     - 4.2
-     - 2.45
-     - 0.00
-   * - sf, 27 C
-     - 64.5
-     - 20.7
-     - 6.3
-     - 91.6
-     - 0.48
-     - 0.99
-     - 11.2
-     - 4.6
-     - 2.3
-     - 3.06
-     - 0.00
-   * - sf, 125 C
-     - 89.1
-     - 20.3
-     - 6.4
-     - 115.8
-     - 0.34
-     - 0.62
-     - 7.9
      - 2.1
      - 1.1
-     - 4.22
-     - 0.01
-   * - fs, -40 C
-     - 54.4
-     - 23.1
-     - 7.2
-     - 84.7
-     - 0.30
-     - 0.65
+     - 3.74
+     - 0.04
+   * - ff, -40 C
+     - 51.7
+     - 27.9
      - 8.9
-     - 3.6
-     - 1.8
-     - 2.57
+     - 88.6
+     - 0.35
+     - 0.50
+     - 7.9
+     - 2.9
+     - 1.4
+     - 2.45
      - 0.00
-   * - fs, 27 C
-     - 66.7
-     - 21.4
-     - 6.9
-     - 95.0
-     - 0.20
-     - 0.45
-     - 5.9
-     - 2.0
-     - 1.0
-     - 3.16
-     - 0.08
-   * - fs, 125 C
-     - 109.7
-     - 22.4
-     - 7.4
-     - 139.5
-     - 0.11
+   * - ff, 27 C
+     - 67.6
+     - 25.5
+     - 8.5
+     - 101.7
      - 0.25
-     - 3.3
+     - 0.37
+     - 5.6
+     - 1.6
+     - 0.8
+     - 3.20
+     - 0.03
+   * - ff, 125 C
+     - 106.8
+     - 25.2
+     - 8.7
+     - 140.8
+     - 0.14
+     - 0.23
+     - 3.2
      - 0.7
      - 0.3
-     - 4.56
+     - 4.22
+     - 1.06
+   * - sf, -40 C
+     - 50.5
+     - 21.2
+     - 6.7
+     - 78.4
+     - 0.58
+     - 1.18
+     - 13.7
+     - 7.0
+     - 3.5
+     - 2.39
+     - 0.00
+   * - sf, 27 C
+     - 63.4
+     - 19.9
+     - 6.3
+     - 89.6
+     - 0.47
+     - 0.82
+     - 11.0
+     - 3.9
+     - 1.9
+     - 3.00
+     - 0.00
+   * - sf, 125 C
+     - 87.9
+     - 19.5
+     - 6.4
+     - 113.9
+     - 0.34
+     - 0.52
+     - 7.8
+     - 1.8
+     - 0.9
+     - 4.16
+     - 0.01
+   * - fs, -40 C
+     - 53.1
+     - 22.3
+     - 7.2
+     - 82.5
+     - 0.30
+     - 0.55
+     - 8.7
+     - 3.1
+     - 1.6
+     - 2.51
+     - 0.00
+   * - fs, 27 C
+     - 65.5
+     - 20.6
+     - 6.9
+     - 93.0
+     - 0.20
+     - 0.39
+     - 5.8
+     - 1.8
+     - 0.9
+     - 3.10
+     - 0.08
+   * - fs, 125 C
+     - 114.1
+     - 21.6
+     - 7.4
+     - 143.1
+     - 0.11
+     - 0.25
+     - 3.4
+     - 0.6
+     - 0.3
+     - 4.44
      - 2.16
 
 The charge at QUENCH rise comes back from VDD when the quench-off switches pull the tank up again, so it is part of the SA charge and the average does not count it twice. With the bank's holds gated by QUENCH the capacitors keep their charge, and only the quad and the switches are charged. Stiff holds with the whole bank on would add the bank's MIM, as the column shows.
@@ -1623,16 +1711,16 @@ The charge at QUENCH rise comes back from VDD when the quench-off switches pull 
      - area (um2)
      - devices after merging
    * - quad
-     - 4153
+     - 3514
      - 6
    * - bank
-     - 18552
+     - 18919
      - 52
    * - fixed
-     - 5703
+     - 5819
      - 4
    * - mirror
-     - 1859
+     - 1822
      - 15
    * - switches
      - 59
@@ -1644,10 +1732,10 @@ The charge at QUENCH rise comes back from VDD when the quench-off switches pull 
      - 91
      - 30
    * - routing
-     - 9167
+     - 9109
      - 
    * - total
-     - 39722
+     - 39473
      - 156
 
 .. list-table:: Halved quad (fault gm_width_halved)
@@ -1660,92 +1748,92 @@ The charge at QUENCH rise comes back from VDD when the quench-off switches pull 
      - ratio, halved quad
      - sensitivity row
    * - tt, -40 C
-     - 204.9
+     - 198.7
      - 3
-     - 8.46
-     - 8.41
+     - 8.49
+     - 6.93
      - the row fails without the fault
    * - tt, 27 C
-     - 251.6
+     - 247.3
      - 6
-     - 7.41
-     - 7.29
+     - 7.42
+     - 5.93
      - the row fails without the fault
    * - tt, 125 C
-     - 338.5
+     - 337.1
      - 12
-     - 6.14
-     - 6.05
+     - 6.11
+     - 4.57
      - the row fails without the fault
    * - ss, -40 C
-     - 194.1
+     - 187.9
      - 5
-     - 7.88
-     - 7.84
+     - 8.21
+     - 8.51
      - the row fails without the fault
    * - ss, 27 C
-     - 232.5
+     - 228.5
      - 9
-     - 7.18
-     - 6.73
+     - 7.24
+     - 7.36
      - the row fails without the fault
    * - ss, 125 C
-     - 296.0
+     - 293.8
      - 14
-     - 5.88
-     - 5.61
+     - 5.82
+     - 6.38
      - the row fails without the fault
    * - ff, -40 C
-     - 207.1
+     - 200.8
      - 1
-     - 7.68
-     - 1.30
-     - the row fails without the fault
-   * - ff, 27 C
-     - 259.6
-     - 4
-     - 6.43
-     - 1.10
-     - the row fails without the fault
-   * - ff, 125 C
-     - 383.8
-     - 10
-     - 5.61
-     - 0.86
-     - the row fails without the fault
-   * - sf, -40 C
-     - 202.3
-     - 3
-     - 7.63
+     - 7.44
      - 1.34
      - the row fails without the fault
+   * - ff, 27 C
+     - 255.8
+     - 4
+     - 6.49
+     - 1.04
+     - the row fails without the fault
+   * - ff, 125 C
+     - 381.9
+     - 10
+     - 5.72
+     - 1.01
+     - the row fails without the fault
+   * - sf, -40 C
+     - 196.7
+     - 3
+     - 7.31
+     - 0.89
+     - the row fails without the fault
    * - sf, 27 C
-     - 249.9
-     - 6
-     - 6.20
-     - 1.10
+     - 246.8
+     - 7
+     - 6.25
+     - 0.70
      - the row fails without the fault
    * - sf, 125 C
-     - 331.1
-     - 11
-     - 5.26
-     - 0.86
+     - 331.0
+     - 12
+     - 5.47
+     - 0.53
      - the row fails without the fault
    * - fs, -40 C
-     - 204.8
+     - 197.0
      - 3
-     - 7.11
-     - 7.16
+     - 7.42
+     - 8.28
      - the row fails without the fault
    * - fs, 27 C
-     - 251.8
+     - 245.8
      - 6
-     - 6.28
-     - 6.27
+     - 6.34
+     - 7.38
      - the row fails without the fault
    * - fs, 125 C
-     - 373.2
+     - 367.9
      - 12
-     - 4.60
-     - 4.63
+     - 4.44
+     - 6.17
      - the row fails without the fault

@@ -12,11 +12,13 @@ namespace eval sro {
     variable on_time 300e-9
     variable vdd 1.2
     variable regen_times {60e-9 100e-9}
+    variable trade_times {30e-9 40e-9 60e-9 100e-9}
     variable inputs {100e-6 30e-6}
     variable inductors {2.7e-9 3.3e-9 3.9e-9 4.7e-9 5.6e-9 6.8e-9 8.2e-9 10e-9 12e-9}
 
     # design margins
     variable envelope_limit 50e-3
+    variable envelope_least 2e-3
     variable trim_bits 4
     variable trim_margin 0.05
     variable trim_step 0.05
@@ -228,7 +230,8 @@ proc sro::pfet_off {corner temp vsd} {
 
 # Quad study
 
-# Return the average current at each point of a quad with its own TRIM and SR legs
+# Return the average current and the tail's margin at the SR current at each point of a quad
+# with its own TRIM and SR legs, and the mirror units of those legs
 #
 # The quench-off switches and the bank do not exist yet, so the settling takes
 # the quad's alone and the loss is the G0 of the pass.
@@ -236,16 +239,22 @@ proc sro::budget {data tank g0s quad points regen_time} {
     variable on_time
     variable period
     set design [dict create quad $quad switches {short 0 side 0} bank {side 20}]
-    set sa [sa_states $data $design [size_trim $data $points] $points]
+    set trim [size_trim $data $points]
+    set sa [sa_states $data $design $trim $points]
     set units [size_regen $data $tank $quad $g0s $sa $regen_time]
-    set found {}
+    set currents {}
+    set margins {}
     dict for {key point} $sa {
         lassign $key corner temp
         set mirror [mirror_state $data $corner $temp]
-        dict set found $key [expr {([dict get $point current] * $on_time + $units * [dict get $mirror unit] * $regen_time) / $period
+        set sr [expr {[dict get $point current] + $units * [dict get $mirror unit]}]
+        dict set currents $key [expr {([dict get $point current] * $on_time + $units * [dict get $mirror unit] * $regen_time) / $period
             + [dict get $mirror bias]}]
+        set tail [dict get [quad_state [dict get $data quad] $corner $temp [dict get $quad type] [dict get $quad fingers] $sr] tail]
+        dict set margins $key [expr {$tail - [dict get $mirror headroom]}]
     }
-    return $found
+    return [dict create currents $currents margins $margins regen $units \
+        legs [expr {[dict get $trim base] + 15 * [dict get $trim lsb] + $units}]]
 }
 
 # Return the SA state of every point at its kept TRIM code, with the common-mode settling before it
@@ -268,6 +277,11 @@ proc sro::sa_states {data design trim criticals} {
 }
 
 # Evaluate one quad candidate at every point
+#
+# The room is the area left for the quad and its mirror legs, so each
+# candidate fits with the SA and SR legs that it would carry itself. Its
+# margin at a point is the lesser of the tail's margins at the critical and at
+# the SR current.
 proc sro::candidate {data tank g0s type fingers regen_time room} {
     variable headroom_margin
     set points {}
@@ -293,46 +307,127 @@ proc sro::candidate {data tank g0s type fingers regen_time room} {
         set noise [noise_factor [dict get $state noise] $g0 [dict get $tank gp] $temp]
         set merit [expr {$g0 / $critical / $noise}]
         dict set state margin $margin
+        dict set state sa_margin $margin
         dict set state f $noise
         dict set state merit $merit
         dict set points $key $state
         set worst_margin [expr {min($worst_margin, $margin)}]
         set worst_merit [expr {min($worst_merit, $merit)}]
     }
-    if {$worst_margin < $headroom_margin} {
-        set feasible 0
-    }
 
-    # average current of the quad with its own TRIM and SR legs, before the bank and switches exist
+    # average current and SR margin of the quad with its own TRIM and SR legs, before the bank and switches exist
+    set legs Inf
+    set regen Inf
+    set refused ""
     if {$worst_current != Inf} {
-        if {[catch {budget $data $tank $g0s [dict create type $type fingers $fingers] $points $regen_time} currents options]} {
+        if {[catch {budget $data $tank $g0s [dict create type $type fingers $fingers] $points $regen_time} found options]} {
             if {[dict get $options -errorcode] ne {SRO DESIGN}} {
-                return -options $options $currents
+                return -options $options $found
             }
             set worst_current Inf
+            set refused $found
         } else {
-            dict for {key current} $currents {
+            set legs [dict get $found legs]
+            set regen [dict get $found regen]
+            dict for {key current} [dict get $found currents] {
+                set sr_margin [dict get $found margins $key]
                 dict set points $key estimate $current
+                dict set points $key sr_margin $sr_margin
+                dict set points $key margin [expr {min([dict get $points $key sa_margin], $sr_margin)}]
                 set worst_current [expr {max($worst_current, $current)}]
+                set worst_margin [expr {min($worst_margin, $sr_margin)}]
             }
         }
     }
+    if {$worst_margin < $headroom_margin} {
+        set feasible 0
+    }
     set area [quad_area $type $fingers]
+    set legs_area [expr {$legs * [mirror_area $data]}]
     return [dict create type $type fingers $fingers feasible $feasible margin $worst_margin \
-        merit $worst_merit current $worst_current area $area fits [expr {$area <= $room}] points $points]
+        merit $worst_merit current $worst_current area $area legs $legs regen $regen legs_area $legs_area \
+        fits [expr {$area + $legs_area <= $room}] refused $refused points $points]
+}
+
+# Return the area of one mirror unit's cell
+proc sro::mirror_area {data} {
+    lassign [expr {[dict exists $data mirror_cell] ? [dict get $data mirror_cell] : [leaf_size mirror_unit]}] w h
+    return [expr {$w * $h}]
 }
 
 # Pick the quad for the largest worst (Gm/I)/F that keeps the tail and holds the current row
+#
+# With the room "own", each candidate that the rules would take is sized with
+# the rest of its design in turn, its own SR leg included, and it fits when
+# that design fits the area row; the first that fits is kept, so the pick and
+# the area row agree. The rules run again after each sizing, until they take
+# a candidate already sized. With a room in um2 every candidate is held to
+# that room.
 proc sro::choose_quad {data tank g0s regen_time room} {
     variable pfet_fingers
     set candidates {}
     foreach type [quad::types] {
         foreach fingers $pfet_fingers {
-            lappend candidates [candidate $data $tank $g0s [lindex $type 0] $fingers $regen_time $room]
+            lappend candidates [candidate $data $tank $g0s [lindex $type 0] $fingers $regen_time \
+                [expr {$room eq "own" ? Inf : $room}]]
         }
     }
-    set best [pick $candidates]
-    return [dict create best $best candidates $candidates]
+
+    # where no candidate has a current, because the legs of each were refused, say why, the settling first
+    set reasons {}
+    foreach candidate $candidates {
+        if {[dict get $candidate current] != Inf} {
+            set reasons {}
+            break
+        }
+        if {[dict get $candidate refused] ne ""} {
+            lappend reasons [dict get $candidate refused]
+        }
+    }
+    if {[llength $reasons] > 0} {
+        set settling [lsearch -inline -glob $reasons "the common mode settles after*"]
+        refuse [expr {$settling ne "" ? $settling : [lindex $reasons 0]}]
+    }
+    if {$room ne "own"} {
+        return [dict create best [pick $candidates] candidates $candidates sized 0 design {}]
+    }
+    set designs {}
+    while 1 {
+        set best [pick $candidates]
+        set key [list [dict get $best type] [dict get $best fingers]]
+        if {[dict exists $designs $key]} {
+            break
+        }
+        set index [candidate_index $candidates {*}$key]
+        set candidate [lindex $candidates $index]
+        if {[catch {
+            set own [complete $data $tank $g0s [dict create type [dict get $best type] fingers [dict get $best fingers]] $regen_time]
+            set total [dict get [area $data $own] total]
+        } message options]} {
+            if {[dict get $options -errorcode] ne {SRO DESIGN}} {
+                return -options $options $message
+            }
+            dict set designs $key {}
+            dict set candidate fits 0
+        } else {
+            dict set designs $key $own
+            dict set candidate fits [expr {$total <= [dict get $sro::limits area]}]
+        }
+        lset candidates $index $candidate
+    }
+    return [dict create best $best candidates $candidates sized [dict size $designs] design [dict get $designs $key]]
+}
+
+# Return the index of a quad candidate by its type and fingers
+proc sro::candidate_index {candidates type fingers} {
+    set index 0
+    foreach candidate $candidates {
+        if {[dict get $candidate type] eq $type && [dict get $candidate fingers] == $fingers} {
+            return $index
+        }
+        incr index
+    }
+    error "no quad candidate $type with $fingers fingers"
 }
 
 # Pick one candidate, easing the rules in turn and saying which one made the choice
@@ -747,7 +842,7 @@ proc sro::quench {settle gm_sa gm_sr regen_time} {
     variable on_time
     set regen [expr {$on_time - $regen_time}]
     if {$settle >= $regen} {
-        refuse "the common mode settles after $settle s, past REGEN at $regen s"
+        refuse "the common mode settles after [figure $settle 1e9 1] ns, past REGEN at [figure $regen 1e9 1] ns"
     }
     return [list 0 0 $settle 0 $settle $gm_sa $regen $gm_sa $regen $gm_sr $on_time $gm_sr]
 }
@@ -756,8 +851,10 @@ proc sro::quench {settle gm_sa gm_sr regen_time} {
 #
 # The envelope at REGEN is taken from the SA window alone and grows at the SR
 # step's rate after it. The leg never drops below what takes Gm 10 % above G0
-# at every point, so that each point regenerates; where that floor passes the
-# envelope limit, the prediction table shows it.
+# at every point; where that floor passes the envelope limit, the prediction
+# table shows it. Where the quad cannot reach the growth at any current, the
+# ceiling gives nothing and the floor stands, so a short SR time can leave the
+# ON envelope below the least envelope, and predict_point then prints a miss.
 proc sro::size_regen {data tank quad g0s sa regen_time} {
     variable on_time
     variable envelope_limit
@@ -768,7 +865,11 @@ proc sro::size_regen {data tank quad g0s sa regen_time} {
     dict for {key point} $sa {
         lassign $key corner temp
         set g0 [dict get $g0s $key]
-        set window [expr {$on_time - $regen_time - [dict get $point settle]}]
+        set regen [expr {$on_time - $regen_time}]
+        if {[dict get $point settle] >= $regen} {
+            refuse "the common mode settles after [figure [dict get $point settle] 1e9 1] ns at $corner, $temp C, past REGEN at [figure $regen 1e9 1] ns"
+        }
+        set window [expr {$regen - [dict get $point settle]}]
         set rate [expr {($g0 - [dict get $point gm]) / (2 * $c)}]
         set start [expr {[lindex $sro::inputs 0] * $gp * [dict get [theory::window $rate $window] signal] / (2 * $c)}]
         set curve [dict get $data quad curves $corner $temp [dict get $quad type] g]
@@ -907,45 +1008,67 @@ proc sro::design {data inductance regen_time} {
         dict set g0s $point [expr {1.03 * $gp + $loop}]
     }
 
-    # pass twice: quad, switches and bank, then the loss and area they leave
-    set room Inf
-    for {set pass 0} {$pass < 2} {incr pass} {
-        set study [choose_quad $data $tank $g0s $regen_time $room]
-        set quad [dict get $study best]
-        set criticals [criticals $data $tank $quad $g0s]
-        set capacitances {}
-        foreach point $points {
-            dict set capacitances $point [dict get $tank c]
-        }
-        set switches [size_switches $data $tank $capacitances]
-        set others {}
-        set offs {}
-        foreach point $points {
-            lassign $point corner temp
-            set state [dict get $criticals $point]
-            set off [switch_off $data $switches $corner $temp [dict get $state cm]]
-            dict set offs $point $off
-            dict set others $point [expr {[dict get $state cap] + [dict get $off c]}]
-        }
-        set bank [choose_bank $data $tank $others]
-
-        # take the loss of the code each point keeps
-        foreach point $points {
-            lassign $point corner temp
-            set frequencies [code_frequencies $data $tank $bank $corner $temp [dict get $others $point]]
-            set code [closest_code $frequencies $frequency]
-            set unit [unit $data $corner $temp [dict get $bank side] [dict get $bank switch]]
-            dict set g0s $point [expr {$gp + [lindex [bank_at $unit $code] 1] + [dict get $offs $point g] + $loop}]
-        }
-        set room [room $data [dict create quad $quad bank $bank switches $switches trim [size_trim $data $criticals]]]
+    # pass twice: quad, switches and bank, then the loss they leave, so that the bank's loss enters G0;
+    # the second pick sizes each quad it would take with the rest of its design until one fits the area row
+    set study [choose_quad $data $tank $g0s $regen_time Inf]
+    set first [rest $data $tank $g0s [dict get $study best]]
+    set study [choose_quad $data $tank [dict get $first g0s] $regen_time own]
+    set quad [dict get $study best]
+    set design [dict get $study design]
+    if {$design eq ""} {
+        set design [complete $data $tank [dict get $first g0s] $quad $regen_time]
     }
+    return [dict merge $design [dict create l $inductance regen_time $regen_time tank $tank quad $quad \
+        study [dict remove $study design]]]
+}
+
+# Size a design around a quad at the G0s of the last pass: the quench-off switches and the bank, the G0 of the
+# code each point keeps, and at those G0s the critical currents, TRIM, SA states and SR leg
+proc sro::complete {data tank g0s quad regen_time} {
+    set rest [rest $data $tank $g0s $quad]
+    set g0s [dict get $rest g0s]
     set criticals [criticals $data $tank $quad $g0s]
     set trim [size_trim $data $criticals]
-    set sa [sa_states $data [dict create quad $quad switches $switches bank $bank] $trim $criticals]
+    set sa [sa_states $data [dict create quad $quad switches [dict get $rest switches] bank [dict get $rest bank]] \
+        $trim $criticals]
     set regen [size_regen $data $tank $quad $g0s $sa $regen_time]
+    return [dict merge $rest [dict create quad $quad regen_time $regen_time tank $tank criticals $criticals trim $trim \
+        sa $sa regen $regen]]
+}
 
-    return [dict create l $inductance regen_time $regen_time tank $tank quad $quad study $study g0s $g0s criticals $criticals \
-        switches $switches offs $offs others $others bank $bank trim $trim sa $sa regen $regen]
+# Size the rest of a design around a quad: the quench-off switches, the bank and the loss of the code each point keeps
+proc sro::rest {data tank g0s quad} {
+    variable frequency
+    set gp [dict get $tank gp]
+    set points [dict keys $g0s]
+    set criticals [criticals $data $tank $quad $g0s]
+    set capacitances {}
+    foreach point $points {
+        dict set capacitances $point [dict get $tank c]
+    }
+    set switches [size_switches $data $tank $capacitances]
+    set others {}
+    set offs {}
+    foreach point $points {
+        lassign $point corner temp
+        set state [dict get $criticals $point]
+        set off [switch_off $data $switches $corner $temp [dict get $state cm]]
+        dict set offs $point $off
+        dict set others $point [expr {[dict get $state cap] + [dict get $off c]}]
+    }
+    set bank [choose_bank $data $tank $others]
+
+    # take the loss of the code each point keeps
+    set loop [loop_conductance $tank]
+    set found {}
+    foreach point $points {
+        lassign $point corner temp
+        set frequencies [code_frequencies $data $tank $bank $corner $temp [dict get $others $point]]
+        set code [closest_code $frequencies $frequency]
+        set unit [unit $data $corner $temp [dict get $bank side] [dict get $bank switch]]
+        dict set found $point [expr {$gp + [lindex [bank_at $unit $code] 1] + [dict get $offs $point g] + $loop}]
+    }
+    return [dict create switches $switches offs $offs others $others bank $bank g0s $found]
 }
 
 # Predictions
@@ -1027,7 +1150,19 @@ proc sro::predict_point {data design point {fingers {}}} {
         [expr {$bank_g + [loop_conductance $tank] + [switch_conductance [dict get $data bank $corner pswitch $temp ron_w] [dict get $design switches short]]}]]
     set budget [expr {([dict get $sro::limits current] - [dict get $mirror bias] - $sr_current * $regen_time / $period) * $period / $on_time}]
 
-    return [dict merge $found [dict create decays 1 sa_current $sa_current sr_current $sr_current \
+    # a point whose ON envelope stays below the least envelope has not regenerated, and gives no ratio
+    set regenerates [expr {$envelope >= $sro::envelope_least}]
+    if {!$regenerates} {
+        set ratios {0 0 0 0}
+    }
+
+    # below the mirror unit's headroom the leg cannot carry the current that the prediction assumes
+    set sa_margin [expr {[dict get $sa tail] - [dict get $mirror headroom]}]
+    set sr_margin [expr {[dict get $sr tail] - [dict get $mirror headroom]}]
+
+    return [dict merge $found [dict create decays 1 regenerates $regenerates \
+        linear [expr {$sa_margin < 0 || $sr_margin < 0}] sa_margin $sa_margin sr_margin $sr_margin \
+        sa_current $sa_current sr_current $sr_current \
         deficit [expr {1 - $sa_current / $critical}] gm_per_a [expr {$g0 / $critical}] \
         cap [dict get $sa cap] tail_sa [dict get $sa tail] tail_sr [dict get $sr tail] headroom [dict get $mirror headroom] \
         cm [dict get $sa cm] noise $noise settle $settle charge $gated stiff $stiff swing $swing kick $kick \
@@ -1150,12 +1285,22 @@ proc sro::quad_area {type pfets} {
     return [expr {(2 * $pfets + 4) * $pfet_w * $pfet_h + (2 * $nfets + 4) * $long_w * $nfet_h}]
 }
 
-# Return the area left for the quad by the rest of a design, its SR leg taken as large as its SA leg
+# Return the area left for the quad and its SA and SR legs by the rest of a design
+#
+# Every part but the quad and the legs' mirror units counts, the reference
+# unit included, with the routing share over all of it. A design fits the area
+# row when its quad and legs fit this room.
 proc sro::room {data design} {
     variable routing
-    dict set design regen [expr {[dict get $design trim base] + 15 * [dict get $design trim lsb]}]
     set parts [area $data $design]
-    return [expr {[dict get $sro::limits area] / $routing - ([dict get $parts total] / $routing - [dict get $parts quad])}]
+    return [expr {[dict get $sro::limits area] / $routing - ([dict get $parts total] / $routing - [dict get $parts quad]
+        - [legs_area $data $design])}]
+}
+
+# Return the area of a design's SA and SR legs, without the reference unit
+proc sro::legs_area {data design} {
+    set trim [dict get $design trim]
+    return [expr {([dict get $trim base] + 15 * [dict get $trim lsb] + [dict get $design regen]) * [mirror_area $data]}]
 }
 
 # Area and device count of a design
@@ -1166,7 +1311,6 @@ proc sro::area {data design} {
     set pfets [dict get $quad fingers]
     lassign [leaf_size pfet_finger] pfet_w pfet_h
     lassign [leaf_size nfet_finger] nfet_w nfet_h
-    lassign [expr {[dict exists $data mirror_cell] ? [dict get $data mirror_cell] : [leaf_size mirror_unit]}] mirror_w mirror_h
     lassign [leaf_size mim_unit] unit_w unit_h
     set parts [dict create quad [quad_area [dict get $quad type] $pfets]]
 
@@ -1182,14 +1326,14 @@ proc sro::area {data design} {
 
     set trim [dict get $design trim]
     set mirrors [expr {[dict get $trim base] + 15 * [dict get $trim lsb] + [dict get $design regen] + 1}]
-    dict set parts mirror [expr {$mirrors * $mirror_w * $mirror_h}]
+    dict set parts mirror [expr {$mirrors * [mirror_area $data]}]
     set switches [dict get $design switches]
     set fingers [expr {([dict get $switches short] + 2 * [dict get $switches side]) / [dict get $sro::pfet_finger w]}]
     dict set parts switches [expr {$fingers * $pfet_w * $pfet_h}]
 
     # each bias and logic device takes about half a mirror unit's cell
-    dict set parts bias [expr {[dict get $data bias_devices] * $mirror_w * $mirror_h / 2}]
-    dict set parts logic [expr {$sro::logic_devices * $mirror_w * $mirror_h / 2}]
+    dict set parts bias [expr {[dict get $data bias_devices] * [mirror_area $data] / 2}]
+    dict set parts logic [expr {$sro::logic_devices * [mirror_area $data] / 2}]
 
     set total 0
     dict for {name value} $parts {
@@ -1380,6 +1524,18 @@ proc sro::summary {predictions area} {
         }
     }
     dict set worst area [dict get $area total]
+
+    # points that do not regenerate, and points whose predictions are the linear model's
+    dict set worst flat 0
+    dict set worst linear 0
+    foreach prediction $predictions {
+        if {[dict exists $prediction regenerates] && ![dict get $prediction regenerates]} {
+            dict incr worst flat
+        }
+        if {[dict exists $prediction linear] && [dict get $prediction linear]} {
+            dict incr worst linear
+        }
+    }
     return $worst
 }
 
@@ -1421,6 +1577,44 @@ proc sro::choose_inductance {study} {
     return $best
 }
 
+# Pick the SR time of one inductance: the design that meets the most rows other than sensitivity, then the one
+# with the fewest points whose tail leaves the mirror unit's headroom, then the largest worst ratio at half a bank step
+#
+# A shorter SR time needs a larger SR leg, whose current the tail may not let
+# flow; a ratio that assumes it is a figure of the linear model, so such
+# points count against the design before its ratio does.
+proc sro::choose_regen_time {trials} {
+    set best {}
+    foreach entry $trials {
+        if {![dict exists $entry summary]} {
+            continue
+        }
+        set missed [llength [lsearch -all -inline -not -exact [dict get $entry misses] sensitivity]]
+        set key [list $missed [dict get $entry summary linear] [expr {-[dict get $entry summary worst]}]]
+        if {$best eq "" || [compare_keys $key $best_key] < 0} {
+            set best $entry
+            set best_key $key
+        }
+    }
+    if {$best eq ""} {
+        error "no SR time gave a design"
+    }
+    return $best
+}
+
+# Compare two lists of numbers in order, as -1, 0 or 1
+proc sro::compare_keys {first second} {
+    foreach a $first b $second {
+        if {$a < $b} {
+            return -1
+        }
+        if {$a > $b} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Size and predict one design at an inductance and SR time
 proc sro::trial {data inductance regen_time} {
     set entry [dict create l $inductance regen_time $regen_time]
@@ -1447,23 +1641,80 @@ proc sro::trial {data inductance regen_time} {
     return $entry
 }
 
+# Say at how many points a design does not regenerate, or nothing when it does at all
+proc sro::flat_text {summary} {
+    set flat [dict get $summary flat]
+    if {$flat == 0} {
+        return ""
+    }
+    return ", ON envelope below [figure $sro::envelope_least 1e3 0] mV at $flat [expr {$flat == 1 ? "point" : "points"}]"
+}
+
+# Refuse SR times that are not numbers, not above 0 or leave no SA window, and return them in SI units
+proc sro::check_regen_times {values} {
+    variable on_time
+    if {![string is list $values] || [llength $values] == 0} {
+        error "the SR times '$values' are not a list of times in s"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || abs($value) == Inf} {
+            error "the SR time '$value' is not a time in s"
+        }
+        if {$value <= 0} {
+            error "the SR time $value s must be above 0"
+        }
+        if {$value >= $on_time} {
+            error "the SR time [figure $value 1e9 1] ns leaves no SA window in the [figure $on_time 1e9 0] ns on-time"
+        }
+    }
+    return [lmap value $values {expr {double($value)}}]
+}
+
+# Refuse an SR time at which no inductance gives a design because the common mode settles past REGEN
+#
+# The settling depends on the quad and the switches that each design picks,
+# so this is known only after the study; an SR time that some design can use
+# stands.
+proc sro::check_settling {study regen_times} {
+    foreach regen_time $regen_times {
+        set reasons {}
+        set designs 0
+        foreach entry $study {
+            foreach trial [dict get $entry trials] {
+                if {[dict get $trial regen_time] != $regen_time} {
+                    continue
+                }
+                if {![dict exists $trial failure]} {
+                    incr designs
+                } elseif {[string match "the common mode settles after*" [dict get $trial failure]]} {
+                    lappend reasons "[format %.1f [expr {[dict get $trial l] * 1e9}]] nH: [dict get $trial failure]"
+                }
+            }
+        }
+        if {$designs == 0 && [llength $reasons] > 0} {
+            error "the SR time [figure $regen_time 1e9 1] ns leaves less SA window than the common mode needs to settle at every inductance ([lindex $reasons 0])"
+        }
+    }
+}
+
 # Size and predict at every inductance of the study, keeping the best SR time of each
-proc sro::study {data inductances} {
-    variable regen_times
+proc sro::study {data inductances regen_times} {
     set study {}
     foreach inductance $inductances {
         set start [clock milliseconds]
         set trials [lmap regen_time $regen_times {trial $data $inductance $regen_time}]
-        if {[catch {choose_inductance $trials} entry]} {
+        if {[catch {choose_regen_time $trials} entry]} {
             set entry [lindex $trials 0]
+            dict set entry trials $trials
             puts [format "  %4.1f nH: no design, %s" [expr {$inductance * 1e9}] [dict get $entry failure]]
             lappend study $entry
             continue
         }
+        dict set entry trials $trials
         set summary [dict get $entry summary]
-        puts [format "  %4.1f nH: SR %.0f ns, worst ratio %.2f (%.2f at the worst offset), current %.1f uA, area %.0f um2, %.2f s" \
+        puts [format "  %4.1f nH: SR %.0f ns, worst ratio %.2f (%.2f at the worst offset), current %.1f uA, area %.0f um2%s, %.2f s" \
             [expr {$inductance * 1e9}] [expr {[dict get $entry regen_time] * 1e9}] [dict get $summary ratio] [dict get $summary worst] \
-            [expr {[dict get $summary current] * 1e6}] [dict get $entry area total] \
+            [expr {[dict get $summary current] * 1e6}] [dict get $entry area total] [flat_text $summary] \
             [expr {([clock milliseconds] - $start) / 1000.0}]]
         lappend study $entry
     }
@@ -1524,10 +1775,43 @@ proc sro::study_table {study} {
             "[figure [dict get $summary current] 1e6 1] ([dict get $summary current_at])" \
             [figure [dict get $summary area] 1 0] \
             [figure [dict get $summary release] 1e9 1] \
-            [expr {[llength [dict get $entry misses]] ? [join [dict get $entry misses] {, }] : "none"}]]
+            "[expr {[llength [dict get $entry misses]] ? [join [dict get $entry misses] {, }] : "none"}][flat_text $summary]"]
     }
     return [table "Inductor study" {"L (nH)" "SR time (ns)" "quad pfet" "worst ratio, chosen offset" "worst ratio, half-step offset" \
         "worst ratio at 30 uV, half-step" "largest current (uA)" "area (um2)" "slowest release (ns)" "rows missed"} $rows]
+}
+
+# Size and predict the chosen inductance at each SR time of the trade
+proc sro::trade {data inductance regen_times} {
+    return [lmap regen_time $regen_times {trial $data $inductance $regen_time}]
+}
+
+# Write the SR-time trade at one inductance
+proc sro::trade_table {data trials} {
+    set rows {}
+    foreach entry $trials {
+        set time [figure [dict get $entry regen_time] 1e9 0]
+        if {![dict exists $entry summary]} {
+            lappend rows [list $time "no design: [dict get $entry failure]" "" "" "" "" "" "" ""]
+            continue
+        }
+        set summary [dict get $entry summary]
+        set design [dict get $entry design]
+        set tt [prediction_at $entry tt 27]
+        set margins [worst_margins [margins $data $design]]
+        lappend rows [list $time [dict get $design regen] \
+            [figure [expr {$sro::on_time - [dict get $entry regen_time] - [dict get $tt settle]}] 1e9 0] \
+            [ratio_cell $tt 100u] \
+            "[figure [dict get $summary ratio] 1 2] ([dict get $summary ratio_at])" \
+            "[figure [dict get $summary worst] 1 2] ([dict get $summary worst_at])" \
+            "[figure [dict get $summary current] 1e6 1] ([dict get $summary current_at])" \
+            [figure [dict get $summary area] 1 0] \
+            "[figure [dict get $margins sr] 1e3 0] ([point_name {*}[dict get $margins sr_at]])"]
+    }
+    return [table "SR time at [format %.1f [expr {[dict get [lindex $trials 0] l] * 1e9}]] nH" \
+        {"SR time (ns)" "SR leg (units)" "SA window at tt, 27 C (ns)" "ratio at tt, 27 C, chosen / half step" \
+        "worst ratio, chosen offset" "worst ratio, half-step offset" "largest current (uA)" "area (um2)" \
+        "least tail margin at SR (mV)"} $rows]
 }
 
 # Write the quad table of a design, with the best width at each point alone
@@ -1614,17 +1898,29 @@ proc sro::prediction_table {entry} {
             [figure [dict get $prediction step_rise] 1e9 1] [figure [dict get $prediction slope_rise] 1e9 1] \
             [dict get $prediction bank_code] [figure [dict get $prediction offset] 1e-6 2] \
             [figure [dict get $prediction worst_offset] 1e-6 2] \
-            "[figure [dict get $prediction ratio_100u] 1 2] / [figure [dict get $prediction worst_100u] 1 2]" \
-            [figure [dict get $prediction bound] 1 2] \
-            "[figure [dict get $prediction ratio_30u] 1 2] / [figure [dict get $prediction worst_30u] 1 2]" \
+            [ratio_cell $prediction 100u] [figure [dict get $prediction bound] 1 2] [ratio_cell $prediction 30u] \
             [figure [dict get $prediction envelope] 1e3 1] \
+            "[figure [dict get $prediction sa_margin] 1e3 0] / [figure [dict get $prediction sr_margin] 1e3 0]" \
             [figure [dict get $prediction average] 1e6 1] [figure [dict get $prediction release] 1e9 1] \
             [figure [dict get $prediction error_pct] 1 3]]
     }
     return [table "Predictions at each point" {"point" "critical current (uA)" "TRIM code" "below critical (%)" \
         "Kr" "step rise (ns)" "slope rise (ns)" "bank code" "offset (MHz)" "half step (MHz)" \
         "ratio at 100 uV, chosen / half step" "thermal bound" "ratio at 30 uV, chosen / half step" \
-        "ON envelope, linear (mV)" "average current (uA)" "release (ns)" "frequency error (%)"} $rows]
+        "ON envelope, linear (mV)" "tail margin at SA / SR (mV)" "average current (uA)" "release (ns)" "frequency error (%)"} $rows]
+}
+
+# Return the ratio cell of a prediction at one input: chosen and half step, a miss where it does not regenerate,
+# marked where the tail leaves the mirror unit's headroom
+proc sro::ratio_cell {prediction input} {
+    if {![dict get $prediction regenerates]} {
+        return "miss: ON envelope [figure [dict get $prediction envelope] 1e3 2] mV"
+    }
+    set cell "[figure [dict get $prediction ratio_$input] 1 2] / [figure [dict get $prediction worst_$input] 1 2]"
+    if {[dict get $prediction linear]} {
+        append cell " (linear model)"
+    }
+    return $cell
 }
 
 # Return the bound's inputs at every point of a design, refusing a point without them
@@ -1665,17 +1961,19 @@ proc sro::bound_table {entry} {
         "other loss (uS)" "Gp (mS)" "F" "window (ns)" "binding row" "bound"} $rows]
 }
 
-# Write the code table at one point: SA-state and free-running frequency of every code
-proc sro::code_table {entry corner temp} {
-    set prediction {}
-    foreach candidate [dict get $entry predictions] {
-        if {[dict get $candidate corner] eq $corner && [dict get $candidate temp] == $temp} {
-            set prediction $candidate
+# Return a design's prediction at one point
+proc sro::prediction_at {entry corner temp} {
+    foreach prediction [dict get $entry predictions] {
+        if {[dict get $prediction corner] eq $corner && [dict get $prediction temp] == $temp} {
+            return $prediction
         }
     }
-    if {$prediction eq ""} {
-        error "no prediction at $corner, $temp C"
-    }
+    error "no prediction at $corner, $temp C"
+}
+
+# Write the code table at one point: SA-state and free-running frequency of every code
+proc sro::code_table {entry corner temp} {
+    set prediction [prediction_at $entry $corner $temp]
     set rows {}
     for {set code 0} {$code < 16} {incr code} {
         set sa [lindex [dict get $prediction sa_freq] $code]
@@ -1860,7 +2158,7 @@ proc sro::write_dict {path entry data} {
 }
 
 # Write the generated section of the sizing page
-proc sro::report {data study chosen unit halved} {
+proc sro::report {data study chosen unit halved trade} {
     set l [format %.1f [expr {[dict get $chosen l] * 1e9}]]
     set summary [dict get $chosen summary]
     set misses [dict get $chosen misses]
@@ -1876,7 +2174,9 @@ proc sro::report {data study chosen unit halved} {
     set devices [devices $data [dict get $chosen design]]
     lappend lines "The 4-bit TRIM spans the critical current of every point with a [figure $sro::trim_margin 100 0] % margin at both ends, so its step is [figure [dict get $trim step] 100 1] % of the least critical current. A step of [figure $sro::trim_step 100 0] % would need [dict get $trim bits_for_step] bits, which changes the port list. The block counts [dict get $devices total] devices after merging, against a budget of about 120." ""
     set quad [dict get $chosen design quad]
-    lappend lines "The quad is picked by the rule \"[dict get $quad rule]\" from [llength [dict get $chosen design study candidates]] candidates (nfet length, nfet over pfet width, pfet fingers). Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give." ""
+    set room [room $data [dict get $chosen design]]
+    set taken [expr {[dict get $chosen area quad] + [legs_area $data [dict get $chosen design]]}]
+    lappend lines "The quad is picked by the rule \"[dict get $quad rule]\" from [llength [dict get $chosen design study candidates]] candidates (nfet length, nfet over pfet width, pfet fingers). The second pass sized [dict get $chosen design study sized] of them with the rest of their designs, each with its own SA and SR legs, before the rules took one whose design fits the area row: the quad and its legs take [figure $taken 1 0] um2 of the [figure $room 1 0] um2 that the rest of the design leaves within [figure [dict get $sro::limits area] 1 0] um2 after the routing share. Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give." ""
     lappend lines [quad_table $data $chosen]
     lappend lines [margin_table $data $chosen]
     lappend lines "The engine then sizes the design at $l nH again with each mirror-unit candidate and picks the unit by the rule \"[dict get $unit rule]\". The headroom of a unit is the drain voltage at which it carries 95 % of the current it carries at the reference unit's own drain voltage (VDS = VG), from the sweeps of sizing/bias.tcl. Below the knee, the lvt device's output conductance still costs several per cent for each 0.1 V, so a longer unit holds its current better than a wider one." ""
@@ -1891,9 +2191,13 @@ proc sro::report {data study chosen unit halved} {
         }
     }
     set envelopes [lmap prediction [dict get $chosen predictions] {dict get $prediction envelope}]
-    lappend lines "The SR leg is the largest that keeps the ON envelope of a 100 uV input below [figure $sro::envelope_limit 1e3 0] mV at every point, where the quad's large-signal Gm has fallen by about 10 %, but never less than takes Gm 10 % above G0. Taken as linear, the envelope at the end of the on-time runs from [figure [tcl::mathfunc::min {*}$envelopes] 1e3 1] mV to [figure [tcl::mathfunc::max {*}$envelopes] 1e3 1] mV, because the SR leg is fixed while Gm/I moves with the corner. [expr {[llength $over] ? "At [llength $over] of the 15 points ([join $over {; }]) it passes [figure $sro::envelope_limit 1e3 0] mV, so the ratio there is a figure of the linear model." : "It stays below the limit at every point."}]" ""
+    lappend lines "The SR leg is the largest that keeps the ON envelope of a 100 uV input below [figure $sro::envelope_limit 1e3 0] mV at every point, where the quad's large-signal Gm has fallen by about 10 %, but never less than takes Gm 10 % above G0. Taken as linear, the envelope at the end of the on-time runs from [figure [tcl::mathfunc::min {*}$envelopes] 1e3 1] mV to [figure [tcl::mathfunc::max {*}$envelopes] 1e3 1] mV, because the SR leg is fixed while Gm/I moves with the corner. [expr {[llength $over] ? "At [llength $over] of the 15 points ([join $over {; }]) it passes [figure $sro::envelope_limit 1e3 0] mV, so the ratio there is a figure of the linear model." : "It stays below the limit at every point."}] A point whose envelope stays below [figure $sro::envelope_least 1e3 0] mV has not regenerated and prints a miss in place of its ratio; [expr {[dict get $summary flat] ? "this design has [dict get $summary flat] such points." : "this design has none."}]" ""
+    set linear [dict get $summary linear]
+    lappend lines "Where the tail node sits below the mirror unit's headroom at the SA or at the SR current, the leg cannot carry the current that the prediction assumes, so the ratio there is marked as a figure of the linear model; [expr {$linear ? "that holds at $linear of the 15 points." : "no point of this design has it."}] The quad pick counts the lesser of the two margins at each point." ""
     lappend lines "The rise times run from 1 to 100 mV, under the SR step and under a slope from the SA to the SR Gm over the SR time starting from a least envelope of 0.1 mV. The bank code is the one whose SA-state resonance is closest to 403.5 MHz, and the frequency error is the free-running one at the SR current." ""
     lappend lines [code_table $chosen tt 27]
+    lappend lines "The SR time trades the SA window against the SR step. The engine sizes the chosen inductance again at each SR time below, with its own quad, legs and bank, as \"tclsh sizing/sro.tcl -regen_times\" would with one time. The study above picks between [join [lmap time $sro::regen_times {figure $time 1e9 0}] { and }] ns at each inductance: the design that meets the most rows other than the sensitivity row, then the one with the fewest points whose tail leaves the mirror unit's headroom, then the largest worst ratio at half a bank step." ""
+    lappend lines [trade_table $data $trade]
     lappend lines [budget_table $chosen]
     lappend lines "The charge at QUENCH rise comes back from VDD when the quench-off switches pull the tank up again, so it is part of the SA charge and the average does not count it twice. With the bank's holds gated by QUENCH the capacitors keep their charge, and only the quad and the switches are charged. Stiff holds with the whole bank on would add the bank's MIM, as the column shows." ""
     lappend lines [area_table $data $chosen]
@@ -1917,8 +2221,9 @@ proc sro::main {arguments} {
     variable inductors
     set options [dict create -out [file join $root build sizing] -kit sky130A \
         -limits [file join $root signoff sro.limits.toml] -page [file join $root doc sizing.rst] \
-        -tables [file join $root tables] -inductors $inductors -jobs 5]
+        -tables [file join $root tables] -inductors $inductors -regen_times $sro::regen_times -jobs 5]
     set options [kit::options $options $arguments]
+    set regen_times [check_regen_times [dict get $options -regen_times]]
     foreach inductance [dict get $options -inductors] {
         if {![string is double -strict $inductance] || $inductance < 2.7e-9 * 0.999 || $inductance > 12e-9 * 1.001} {
             error "the inductance '$inductance' lies outside the study's 2.7 to 12 nH"
@@ -1939,13 +2244,15 @@ proc sro::main {arguments} {
 
     set begin [clock milliseconds]
     puts "sizing: studying [llength [dict get $options -inductors]] inductances at [llength [points [dict get $data corners]]] points"
-    set study [study $data [dict get $options -inductors]]
+    set study [study $data [dict get $options -inductors] $regen_times]
+    check_settling $study $regen_times
     set chosen [choose_inductance $study]
     set cap [area_cap $study]
     set chosen [bounded $data $chosen $cap]
     puts "sizing: the thermal bound holds Gp to [figure [dict get $cap gp] 1e3 3] mS, the Gp of [format %.1f [expr {[dict get $cap l] * 1e9}]] nH, the lowest inductance that fits the area row"
     set unit [size_unit $data $chosen]
     set halved [halved $data $chosen]
+    set trade [trade $data [dict get $chosen l] $sro::trade_times]
     set took [expr {([clock milliseconds] - $begin) / 1000.0}]
     puts "sizing: studied in [format %.1f $took] s, [format %.2f [expr {$took / [llength $study] / [llength [points [dict get $data corners]]]}]] s a design point"
 
@@ -1953,7 +2260,7 @@ proc sro::main {arguments} {
     write_dict $path $chosen $data
     puts "sizing: wrote $path"
     set page [file join $out sizing.rst]
-    write_page $page [dict get $options -page] [report $data $study $chosen $unit $halved]
+    write_page $page [dict get $options -page] [report $data $study $chosen $unit $halved $trade]
     puts "sizing: wrote $page"
     set drawn [drawn_unit]
     set picked [dict get $data units [dict get $unit unit] sizes]
