@@ -21,12 +21,12 @@ First review
      - The off-time hold kept the tank at VDD - VSGp, so every quad pfet went on carrying current in the off-time (about 163 uA average at tt from the off-time alone).
      - blocks current
      - Pfet switches tie both tank pins to VDD in the off-time and in power-down, which cuts off the whole quad. The common-mode reference is gone.
-     - The netlist holds both tank pins at VDD through the quench-off switches while QON is low, and its tail switch cuts every mirror leg. tests/test_bench_startup.tcl (cases "startup quad off with QUENCH low") reads each quad device's drain current with QUENCH low at tt, 27 C, fs, 125 C and ff, 125 C: at most 59 nA (an nfet at ff, 125 C), 0.033 % of its current at the kept code, against a bound of 1 %. The regeneration bench averages the VDD current over a whole quench period at every point: 74.6 to 158.4 uA at schematic level, over the row at fs and ff, 125 C (doc/sensitivity.rst).
+     - The netlist holds both tank pins at VDD through the quench-off switches while QON is low, and its tail switch cuts every mirror leg. tests/test_bench_startup.tcl (cases "startup quad off with QUENCH low") reads each quad device's drain current with QUENCH low at tt, 27 C, fs, 125 C and ff, 125 C: at most 59 nA (an nfet at ff, 125 C), 0.033 % of its current at the kept code, against a bound of 1 %. The regeneration bench averages the VDD current over a whole quench period at every point: 71.0 to 154.9 uA at schematic level, over the row at fs and ff, 125 C (signoff run at 8ae2016 after the repairs of the SR time).
    * - 2
      - Mid-rail quench-off switches had -0.33 to +0.27 V of overdrive over the corners, and the tank alone needs about 200 ns to fall to 1 mV.
      - blocks release
      - Rail-referenced pfet switches with the full 1.2 V of gate drive.
-     - The netlist's quench-off pfets take their gate from QON, with the full 1.2 V of drive. The release bench (bench/release.tcl) releases the tank from its largest amplitude in 56.8 to 77.2 ns at the 15 points at schematic level (signoff run, release/schematic), and tests/test_bench_release.tcl holds it at tt, 27 C within 15 % of the engine's decay rate (66.7 ns against 63.4 ns from the bench's own 488 mV). The row on the extracted block (step 6) and the crossing run at ss and fs, -40 C (step 9) are not run yet.
+     - The netlist's quench-off pfets take their gate from QON, with the full 1.2 V of drive. The release bench (bench/release.tcl) releases the tank from its largest amplitude in 56.0 to 76.6 ns at the 15 points at schematic level (release/schematic, signoff run at 8ae2016 after the repairs of the SR time), and tests/test_bench_release.tcl holds it at tt, 27 C within 15 % of the engine's decay rate (66.7 ns against 63.4 ns from the bench's own 488 mV). The row on the extracted block (step 6) and the crossing run at ss and fs, -40 C (step 9) are not run yet.
    * - 3
      - The gain-loop search ran on a symmetric netlist with no input, so every code seemed to decay and TRIM ended at 15, about 35 % above critical.
      - blocks sensitivity
@@ -51,12 +51,12 @@ First review
      - No corner moved the MIM, because the kit's process sections load the nominal capacitor, and a bank sized that way misses the cap-high crossing by about 5 %.
      - blocks frequency
      - Each corner carries res and cap (tt nominal, ss and fs high, ff and sf low); the crossings add ss with cap low and ff with cap high; the L study includes the MIM spread.
-     - The corners are in signoff/sro.limits.toml and signoff applies them. The bank bench gives bank.error_pct of 0.015 to 0.43 % at the 15 points at schematic level (signoff run, frequency/schematic), the worst at ss, 27 C, with cap high. The crossing run (step 9) is not run yet.
+     - The corners are in signoff/sro.limits.toml and signoff applies them. The bank bench gives bank.error_pct of 0.007 to 0.45 % at the 15 points at schematic level (frequency/schematic, signoff run at 8ae2016 after the repairs of the SR time), the worst at ss, 125 C, with cap high. The crossing run (step 9) is not run yet.
    * - 8
      - At 125 C the plan's 4.7 nH gives a ratio of about 8.6 with an SA leg of 103 uA instead of 90 uA, and 3.3 nH reaches 10 only over area and current.
      - blocks sensitivity or current
      - The L study runs at 125 C with every loss and the frequency offset, the budget is split from the 125 C numbers, the quad sits near an inversion coefficient of 0.2, and the fixed array may stack cap_mim_m3_2. A row out of reach after three recorded attempts stays printed as unmet.
-     - The thesis model (sizing/theory.tcl) gives 9.65 at 4.7 nH, 27 C with F = 1.7 over 250 ns, and 7.20 at 125 C with the probe's F of 2.3. The engine's L study (doc/sizing.rst, make sizing) runs all 15 points with every loss, a loop-resistance allowance of 20 mohm and the offset. No inductance reaches a ratio of 10 at every point: the worst ratio at half a bank step falls from 5.46 at 3.3 nH to 2.85 at 12 nH, always at fs, 125 C, and 2.7 nH gives no bank. The engine keeps 5.6 nH, which holds the current row (143.3 uA) and the area estimate (39722 um2), with a worst ratio of 4.60 at the chosen offset and 4.14 at half a step, both at fs, 125 C. 10 nH and 12 nH also hold both rows, with worst ratios of 2.94 and 2.85 at half a step, and 6.8 and 8.2 nH miss the area estimate by 1.1 and 2.2 %. Measured at schematic level (attempt 1, doc/sensitivity.rst), the ratio at 125 C is 4.97 (sf) to 6.31 (tt) and the current 111.9 to 158.4 uA, over the row at fs and ff.
+     - The thesis model (sizing/theory.tcl) gives 9.65 at 4.7 nH, 27 C with F = 1.7 over 250 ns, and 7.20 at 125 C with the probe's F of 2.3. The engine's L study (doc/sizing.rst, make sizing) runs all 15 points with every loss, a loop-resistance allowance of 20 mohm and the offset. No inductance reaches a ratio of 10 at every point: in the study after the repairs of the SR time the worst ratio at half a bank step falls from 5.46 at 3.3 nH to 2.63 at 10 nH and 2.82 at 12 nH, always at fs, 125 C, and 2.7 nH gives no bank. The engine keeps 5.6 nH, which holds the current row (143.1 uA) and the area estimate (39473 um2), with a worst ratio of 4.44 at the chosen offset and 4.01 at half a step, both at fs, 125 C. 6.8, 8.2, 10 and 12 nH also hold both rows, with worst ratios of 3.39, 2.83, 2.63 and 2.82 at half a step. Measured at schematic level (attempt 1 resized, doc/sensitivity.rst), the ratio at 125 C is 5.01 (fs) to 6.28 (tt) and the current 109.4 to 154.9 uA, over the row at fs and ff.
    * - 9
      - The 4-bit bank steps about 0.8 % in frequency, so the input can sit 1.6 MHz off the tank, which cuts the signal to about 0.76 over a 250 ns window.
      - blocks sensitivity at some corners
@@ -71,7 +71,7 @@ First review
      - A halved quad loses about 18 % of gm/ID, and the gain loop can restore the SA level by raising TRIM, so the fault may catch nothing.
      - breaks the faults check
      - The design is not narrowed. The engine predicts at which corners the halved quad fails, and if none, the fault stays listed as a miss with that reason.
-     - The engine predicts the halved quad at every point (doc/sizing.rst, table "Halved quad"). The sized design already misses the sensitivity row at all 15 points, so the fault cannot show as a catch of that row. The halved quad also takes half the quad's capacitance off the tank, which at the ff and sf corners (MIM low) moves the tank beyond the bank and drops the ratio to 0.85 to 1.38. The fault entry gm_width_halved (tests/faults/gm_width_halved.patch halves the fingers in the sizes file that sizing/sro.tcl writes, and `make netlist` rebuilds the netlist from it) runs the sensitivity row at the 15 points. The intact design misses the row at all 15, so signoff counts no catch, and the fault stays on signoff/pending as sro:faults:gm_width_halved with both designs' ratios: 1.36 (ff, 125 C) to 8.79 (tt, -40 C) for the halved quad, and 4.97 (sf, 125 C) to 8.69 (tt, -40 C) for the intact one. The halved quad reads higher than the intact one by at most 2 % at tt, -40 and 125 C, ss, -40 C and fs, -40 C, and falls to 1.36 to 1.79 at the ff and sf points, where the tank runs beyond the bank as the engine predicted.
+     - The engine predicts the halved quad at every point (doc/sizing.rst, table "Halved quad"). The sized design already misses the sensitivity row at all 15 points, so the fault cannot show as a catch of that row. The halved quad also takes half the quad's capacitance off the tank, which at the ff and sf corners (MIM low) moves the tank beyond the bank and drops the ratio to 0.85 to 1.38. The fault entry gm_width_halved (tests/faults/gm_width_halved.patch halves the fingers in the sizes file that sizing/sro.tcl writes, and `make netlist` rebuilds the netlist from it) runs the sensitivity row at the 15 points. The intact design misses the row at all 15, so signoff counts no catch, and the fault stays on signoff/pending as sro:faults:gm_width_halved with both designs' ratios (signoff run at 8ae2016 after the repairs of the SR time): 0.09 (sf, 27 C) to 9.50 (ss, -40 C) for the halved quad, and 5.01 (fs, 125 C) to 8.72 (tt, -40 C) for the intact one. The halved quad reads higher than the intact one at the six ss and fs points, by up to 27 % at fs, 125 C, and falls to 0.09 to 1.04 at the ff and sf points, where the tank runs beyond the bank as the engine predicted. Before the repairs (the quad with nfets at L 0.5 um, signoff run at 285dbe1) it read 1.36 to 8.79 and at most 2 % above the intact quad.
    * - 12
      - Metal between the two tank rails could crash the frequency bench, which is no catch, and a short inside one unit moves the bank by one step only.
      - breaks the faults check
@@ -119,7 +119,7 @@ Second review
      - At QUENCH rise the tank common mode falls about 0.5 V into up to 32 pF of bank MIM. Stiff VSS holds cost the tail about 16 pC (50 ns of the SA window at 310 uA); weak ones let the on-units' switch nodes fall to about -0.5 V and forward-bias their junctions, every cycle.
      - costs sensitivity, risks junction forward bias
      - The gate of mim_unit's VSS hold devices is its own port, HOLD, apart from the switch gate EN, so the bank can turn the VSS holds off while QUENCH is low and the capacitors keep their on-state charge between cycles. The settling is budgeted with the whole bank on.
-     - The netlist gates each bank bit's HOLD by QON, a transmission gate from CODE[k] that is pulled to VSS while QUENCH is low or PD is high, so the holds are off in the off-time and the bank keeps its charge. HOLD0 follows QON within 2.2 ns at fs, 125 C and 2.0 ns at ss, -40 C (tests/test_netlist.tcl). The engine's settling budget and the settling run of tests/test_sizing.tcl are as before: 0.7 to 9.6 ns at 5.6 nH, and at tt, 27 C two quench cycles of the 6.8 nH test design settle in 4.7 ns against the engine's 6.1 ns with the switch nodes at -0.048 V or above, while holds left on let them dip to -0.251 V. The tiler (step 5) is not built yet. The regeneration bench found the other side of this choice: with QUENCH low an on-unit's switch nodes float, so after power-down or a long pause they sit near VDD and the first on-time sees an open bank for about 80 ns (the kicked tank rang at 425 MHz for its first 25 ns at tt, 27 C in a probe outside the repository). In periodic operation each on-time's holds bring the nodes back down, and the bench starts every on-time from that periodic charge (doc/sensitivity.rst). Whether the block may need a first cycle after PD before it receives is a question for attempt 2.
+     - The netlist gates each bank bit's HOLD by QON, a transmission gate from CODE[k] that is pulled to VSS while QUENCH is low or PD is high, so the holds are off in the off-time and the bank keeps its charge. HOLD0 follows QON within 2.2 ns at fs, 125 C and 2.0 ns at ss, -40 C (tests/test_netlist.tcl). The engine's settling budget and the settling run of tests/test_sizing.tcl: 0.6 to 7.8 ns at 5.6 nH in the study after the repairs of the SR time, and at tt, 27 C two quench cycles of the 6.8 nH test design settle in 4.4 ns against the engine's 6.8 ns with the switch nodes at -0.044 V or above, while holds left on let them dip to -0.239 V (since the repairs of the SR time moved that design's quad, the engine's figure lies outside the test's 30 % and the case is a listed miss, miss:sizing_settle_tt27). The tiler (step 5) is not built yet. The regeneration bench found the other side of this choice: with QUENCH low an on-unit's switch nodes float, so after power-down or a long pause they sit near VDD and the first on-time sees an open bank for about 80 ns (the kicked tank rang at 425 MHz for its first 25 ns at tt, 27 C in a probe outside the repository). In periodic operation each on-time's holds bring the nodes back down, and the bench starts every on-time from that periodic charge (doc/sensitivity.rst). Whether the block may need a first cycle after PD before it receives is a question for attempt 2.
 
 Probe of the quad on the tank
 -----------------------------
@@ -142,7 +142,7 @@ Probe of the quad on the tank
      - F - 1 = 1/(4 Vt Gm/I) held to about 10 % (F about 2.3 at 125 C), so the ratio at 125 C is at most about 9 within 150 uA at zero offset (3.3 nH) and about 6.7 at the worst offset.
      - the sensitivity row at 125 C is likely out of reach
      - The engine prints the thermal bound beside each prediction, and the measurement definitions are not changed. A row out of reach after three recorded attempts stays printed as unmet with its best figure.
-     - The engine's F from .noise of the quad is 1.97 to 2.89 at 5.6 nH, and agrees with a .noise of the tank as built within 1.3 % at tt, 27 C. The thermal bound of the sized quad within the current row is 6.8 to 9.2 at 125 C and below 10 at every 125 C point, and up to 15.4 at -40 C. The prediction is 0.51 to 0.84 of the bound. regen.ratio_100u at 125 C is 4.97 to 6.31 at schematic level (attempt 1, doc/sensitivity.rst).
+     - The engine's F from .noise of the quad is 2.13 to 2.97 at 5.6 nH, and agrees with a .noise of the tank as built within 3.6 % at tt, 27 C on the 6.8 nH test design (tests/test_sizing.tcl). The thermal bound of the sized quad within the current and area rows is 6.29 to 9.70 and below 10 at every point (doc/sizing.rst, table "Thermal bound"), and the prediction is 0.70 to 0.92 of it. regen.ratio_100u at 125 C is 5.01 to 6.28 at schematic level (signoff run at 8ae2016 after the repairs of the SR time).
    * - P3
      - At ss, -40 C the tail node sat at 0.01 to 0.09 V at the critical current, which leaves no room for a saturated tail.
      - blocks function at ss, -40 C
@@ -165,7 +165,7 @@ Review of the revised plan
      - At the fast-pfet corners at 125 C the pfet's VSD = VSG falls to 0.06 to 0.26 V, and the critical current at 3.3 nH is 556 to 868 uA depending on width, so the SA leg alone averages over 150 uA. A wider pfet helps the tail at ss, -40 C and makes this worse.
      - blocks current at fast hot corners, and sensitivity
      - The engine studies the quad over a grid of pfet and nfet widths at all 15 points, reports the best fixed width and the best width per point, and takes the lower bound on L from the current row at the fast hot corners.
-     - The engine studies 144 quads at all 15 points. At 5.6 nH the fixed quad is 256 um of pfet and 1024 um of nfet at L = 0.5 um. The current row bounds L from below at 5.6 nH (143.3 uA there, 169.5 uA at 4.7 nH). The regeneration bench measures 158.4 uA at fs and 155.4 uA at ff, 125 C, both over the row (doc/sensitivity.rst).
+     - The engine studies 144 quads at all 15 points. At 5.6 nH the fixed quad is 256 um of pfet and 1024 um of nfet at L = 0.3 um since the repairs of the SR time (L = 0.5 um before). The current row bounds L from below at 5.6 nH (143.1 uA there, 169.5 uA at 4.7 nH). The regeneration bench measures 154.9 uA at fs and 151.7 uA at ff, 125 C, both over the row (signoff run at 8ae2016 after the repairs of the SR time).
    * - Q2
      - The SA-state resonance sits 0.3 to 0.4 % above the free-running frequency at the SR current, so a code picked by the free-running frequency leaves the SA resonance 1.1 to 1.7 MHz off the input.
      - blocks sensitivity
@@ -200,7 +200,7 @@ The sizing study at all 15 points and its review found S1 to S5.
      - The startup row read the VDD current with QUENCH low, which is the reference's alone and settles at 0.16 us, while the gate of the loaded mirror takes about 0.5 us, so a block could pass with its tail not ready.
      - breaks the startup row's meaning
      - The row reads the VDD current with QUENCH high, REGEN low and TRIM at 0, averaged over whole RF periods.
-     - The startup bench runs the row that way at the 15 points at schematic level, 0.95 to 1.60 us, the longest at ss, 125 C (signoff run, startup/schematic). tests/test_bench_startup.tcl holds the VDD current's settling after GATE's at tt, 27 C in both runs (case "startup VDD current settles no earlier than GATE at tt, 27 C").
+     - The startup bench runs the row that way at the 15 points at schematic level, 0.94 to 1.58 us, the longest at ss, 125 C (startup/schematic, signoff run at 8ae2016 after the repairs of the SR time). tests/test_bench_startup.tcl holds the VDD current's settling after GATE's at tt, 27 C in both runs (case "startup VDD current settles no earlier than GATE at tt, 27 C").
    * - S3
      - On a fresh clone ``make test`` alone stopped in the sizing tests because the leaf cells were not drawn, and the runner died without its closing line.
      - breaks the README's two commands
@@ -210,7 +210,7 @@ The sizing study at all 15 points and its review found S1 to S5.
      - The tail node sat at 0.126 V at ss, -40 C against the 0.280 V that the drawn 2 um by 1 um mirror unit needs at 2 uA, so the tail leaves saturation at the cold slow corner.
      - degrades sensitivity and the gain loop at ss, -40 C
      - The engine sizes the mirror unit for headroom at every point and the leaf cell follows.
-     - The engine sizes the chosen design again with ten mirror units from 2 um by 0.5 um to 8 um by 4 um, drawn in Magic for their area, and reports each one's margins (doc/sizing.rst, table "Mirror-unit candidates"). Only the drawn unit fits the area row at 5.6 nH, so it stays, and the tail sits 267 mV below its headroom at the SR current at sf, -40 C and below it at the SA current at five points. Longer units hold their current better, because below the knee the lvt device's output conductance costs several per cent for each 0.1 V: the best, 4 um by 4 um, still leaves the tail 25 mV below at the SA and 78 mV below at the SR current at ss, -40 C, and takes 49657 um2. The case sizing_tail_headroom of tests/test_sizing.tcl fails with these figures and is listed as a miss. The regeneration bench shows the cost at ss, -40 C: the ON envelope there ends at 4.7 mV against 25.7 mV at tt, 27 C (doc/sensitivity.rst).
+     - The engine sizes the chosen design again with ten mirror units from 2 um by 0.5 um to 8 um by 4 um, drawn in Magic for their area, and reports each one's margins (doc/sizing.rst, table "Mirror-unit candidates"). In the study after the repairs of the SR time the tail of the 5.6 nH design sits 269 mV below the drawn unit's headroom at the SR current at sf, -40 C and below it at the SA current at five points. The room that the SR leg no longer takes lets five units fit the area row, and the engine picks 2 um by 2 um, which leaves the tail 141 mV below at the SA and 212 mV below at the SR current at sf, -40 C in 39870 um2; it is not drawn yet, because its gate capacitance would slow the mirror gate that sets the startup row (doc/sizing.rst). Longer units hold their current better, because below the knee the lvt device's output conductance costs several per cent for each 0.1 V: the best, 4 um by 4 um, still leaves the tail 49 mV below at the SA and 104 mV below at the SR current at ss, -40 C, and takes 48696 um2. The case sizing_tail_headroom of tests/test_sizing.tcl fails with these figures and is listed as a miss. The regeneration bench shows the cost at ss, -40 C: the ON envelope there ends at 4.7 mV against 25.7 mV at tt, 27 C (doc/sensitivity.rst).
    * - S5
      - While the intact design misses the sensitivity row at every point, the halved quad has nothing to flip, and a fault entry would read as caught.
      - makes the fault meaningless

@@ -128,7 +128,7 @@ The tests run the benches outside signoff through tests/benches.tcl, which write
 Results at schematic level
 --------------------------
 
-A whole ``signoff run`` gives these worst figures over the 15 points. The current and sensitivity rows are missed, and doc/sensitivity.rst gives every point.
+A whole ``signoff run`` on the netlist of the study after the repairs of the SR time (8ae2016) gives these worst figures over the 15 points. The current and sensitivity rows are missed, and doc/sensitivity.rst gives every point.
 
 .. list-table::
    :header-rows: 1
@@ -141,29 +141,29 @@ A whole ``signoff run`` gives these worst figures over the 15 points. The curren
      - least
    * - frequency (bank.error_pct)
      - 1.0 %
-     - 0.4324 %
-     - ss, 27 C
-     - 0.0153 %
+     - 0.4528 %
+     - ss, 125 C
+     - 0.0074 %
    * - release (release.t_1mv_ns)
      - 150 ns
-     - 77.2 ns
+     - 76.63 ns
      - ss, 125 C
-     - 56.83 ns
+     - 55.98 ns
    * - startup (startup.t_ready_us)
      - 2 us
-     - 1.6028 us
+     - 1.5757 us
      - ss, 125 C
-     - 0.9541 us
+     - 0.9390 us
    * - current (regen.iavg_ua)
      - 150 uA
-     - 158.4 uA
+     - 154.9 uA
      - fs, 125 C
-     - 74.6 uA
+     - 71.0 uA
    * - sensitivity (regen.ratio_100u)
      - at least 10
-     - 4.97
-     - sf, 125 C
-     - 8.69, the best
+     - 5.01
+     - fs, 125 C
+     - 8.72, the best
 
 Time
 ----

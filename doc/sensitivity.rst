@@ -98,7 +98,7 @@ The impulse checks lie within 2.52 % at all 15 points and all 30 samples of the 
 Attempt 1: the DC-coupled quad at 5.6 nH
 ----------------------------------------
 
-Attempt 1 is the design that the sizing study chose (doc/sizing.rst): L = 5.6 nH, a complementary quad of 64 pfet fingers of 4 um at L = 0.35 um and 512 nfet fingers of 2 um at L = 0.5 um per side, an SA leg of 65 mirror units plus 9 per TRIM step, and an SR leg of 106 units for the last 100 ns of the 300 ns on-time, as netlist/sro_core.spice holds it. The figures below are from ``signoff run signoff/sro.toml`` at commit 285dbe1 (the spec check, at schematic level), and the halved quad's from the same run's fault gm_width_halved. The engine's figures are its predictions at the chosen code's offset and its thermal bound within the current and area rows.
+Attempt 1 is the design that the sizing study chose (doc/sizing.rst): L = 5.6 nH, a complementary quad of 64 pfet fingers of 4 um at L = 0.35 um and 512 nfet fingers of 2 um at L = 0.5 um per side, an SA leg of 65 mirror units plus 9 per TRIM step, and an SR leg of 106 units for the last 100 ns of the 300 ns on-time, as netlist/sro_core.spice held it at that commit. The figures below are from ``signoff run signoff/sro.toml`` at commit 285dbe1 (the spec check, at schematic level), and the halved quad's from the same run's fault gm_width_halved. The engine's figures are its predictions at the chosen code's offset and its thermal bound within the current and area rows.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,162 @@ What the measurement shows:
 The figures of the SA current and its causes come from a schematic probe outside the repository, which held the mirror gate on an ideal source or split the gate line to separate the causes. The same probe tried repairs on copies of the netlist. A fourfold reference current with a charge-cancelling capacitor on the gate, switched with QUENCH and weighted by TRIM, held the SA current within 4 % at 10 ns and 1.1 % from 50 ns on at tt, 27 C and 125 C, fs, 125 C and ss, -40 C, for 6 uA more with QUENCH low, about 113 um2 of gate and 35 devices, and its TRIM switches leaked 8 uA in the SA state at fs, 125 C. It moved the kept TRIM to within one code of the engine's at tt, 27 C and 125 C, but changed the ratio there by less than 2 % (on the bench before its input was moved by the step error). A MOS capacitor alone on the gate slowed the bias beyond the startup row.
 
 The engine's thermal bound, which holds the area row as well as the current row, lies between 6.29 (ff, 125 C) and 9.76 (ss, -40 C) and is below 10 at every point. Its inputs at every point are in doc/sizing.rst, table "Thermal bound". At tt, 27 C the current row leaves an SA budget of 407.3 uA, but the area row holds Gp to 1.761 mS, the Gp of 5.6 nH, the lowest inductance whose design fits 40000 um2, so the bound takes 229.3 uA, where the quad's Gm is 2.089 mS, with the design's other loss of 328.3 uS, F = 2.44 and the whole 300 ns on-time, and gives 8.08. The area row binds at all 15 points. The measured ratio lies 5 % (tt, 125 C) to 30 % (ff, -40 C) below the bound.
+
+Attempt 1 resized after the repairs of the SR time
+--------------------------------------------------
+
+The repairs of the engine's SR time (doc/sizing.rst) moved its pick at 5.6 nH. The quad's room now comes from each candidate's own design, SR leg included, in place of an SR leg taken as large as the SA leg, and the pick counts the tail's margin at the SR current. The study keeps 5.6 nH and 100 ns and now picks 64 pfet fingers of 4 um at L = 0.35 um and 512 nfet fingers of 2 um at L = 0.3 um per side, an SA leg of 63 mirror units plus 9 per TRIM step, and an SR leg of 102 units, which is netlist/sro_core.spice now; the engine's worst ratio went from 4.60 to 4.44 (4.14 to 4.01 at half a bank step). The figures below are from ``signoff run signoff/sro.toml`` on that netlist (8ae2016, the spec check at schematic level), and the halved quad's from the same run's fault gm_width_halved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 12 10 16 12
+
+   * - point
+     - ratio, 100 uV
+     - ratio, 30 uV
+     - halved quad
+     - engine
+     - TRIM kept / engine
+     - code / engine
+     - current (uA) measured / engine
+     - bound
+   * - tt, -40 C
+     - 8.72
+     - 2.66
+     - 7.04
+     - 8.49
+     - 2 / 2
+     - 7 / 7
+     - 85.3 / 81.6
+     - 9.44
+   * - tt, 27 C
+     - 7.62
+     - 2.30
+     - 5.98
+     - 7.42
+     - 4 / 5
+     - 7 / 7
+     - 100.2 / 91.9
+     - 8.06
+   * - tt, 125 C
+     - 6.28
+     - 1.89
+     - 4.55
+     - 6.11
+     - 7 / 10
+     - 7 / 7
+     - 128.7 / 116.2
+     - 6.66
+   * - ss, -40 C
+     - 8.21
+     - 2.46
+     - 9.50
+     - 8.21
+     - 5 / 4
+     - 1 / 1
+     - 71.0 / 71.7
+     - 9.70
+   * - ss, 27 C
+     - 7.13
+     - 2.14
+     - 7.91
+     - 7.24
+     - 6 / 7
+     - 1 / 1
+     - 88.2 / 80.3
+     - 8.36
+   * - ss, 125 C
+     - 5.79
+     - 1.74
+     - 6.83
+     - 5.82
+     - 8 / 12
+     - 1 / 1
+     - 109.4 / 100.0
+     - 7.07
+   * - ff, -40 C
+     - 6.41
+     - 2.22
+     - 1.04
+     - 7.44
+     - 0 / 0
+     - 14 / 14
+     - 94.8 / 88.6
+     - 9.38
+   * - ff, 27 C
+     - 6.43
+     - 1.98
+     - 0.86
+     - 6.49
+     - 2 / 3
+     - 14 / 14
+     - 108.9 / 101.7
+     - 7.94
+   * - ff, 125 C
+     - 5.89
+     - 1.77
+     - 0.92
+     - 5.72
+     - 6 / 9
+     - 14 / 14
+     - 151.7 / 140.8
+     - 6.29
+   * - sf, -40 C
+     - 7.39
+     - 2.22
+     - 0.38
+     - 7.31
+     - 2 / 2
+     - 14 / 14
+     - 72.8 / 78.4
+     - 9.49
+   * - sf, 27 C
+     - 6.32
+     - 1.90
+     - 0.09
+     - 6.25
+     - 4 / 5
+     - 14 / 14
+     - 94.7 / 89.6
+     - 8.06
+   * - sf, 125 C
+     - 5.60
+     - 1.68
+     - 0.34
+     - 5.47
+     - 7 / 10
+     - 14 / 14
+     - 125.2 / 113.9
+     - 6.67
+   * - fs, -40 C
+     - 7.30
+     - 2.22
+     - 8.74
+     - 7.42
+     - 1 / 2
+     - 1 / 1
+     - 85.1 / 82.5
+     - 9.49
+   * - fs, 27 C
+     - 5.95
+     - 1.80
+     - 7.55
+     - 6.34
+     - 4 / 5
+     - 1 / 1
+     - 104.3 / 93.0
+     - 8.13
+   * - fs, 125 C
+     - 5.01
+     - 1.51
+     - 6.35
+     - 4.44
+     - 9 / 13
+     - 0 / 0
+     - 154.9 / 143.1
+     - 6.37
+
+The ratio lies between 5.01 (fs, 125 C) and 8.72 (tt, -40 C), a little above the earlier quad's 4.97 to 8.69, and the 30 uV row between 1.51 and 2.66. The engine predicted 4.44 to 8.49, within 3 % of the measured ratio at 12 points, 6 % at fs, 27 C and 13 to 14 % at fs, 125 C and ff, -40 C. The current row is missed at fs, 125 C (154.9 uA) and ff, 125 C (151.7 uA), less than before. The impulse checks lie within 4.2 %. Over the 30 mismatch samples at tt, 27 C the ratio is 1.13 to 7.58, the 30 uV ratio 0.91 to 2.35, the current 92.0 to 107.9 uA, and the no-input envelope D 0.56 to 22.5 mV. The halved quad now reads above the intact one at the six ss and fs points, by up to 27 % (fs, 125 C), where a smaller quad needs less SA current; at ff and sf the bank runs out (code 15) and it falls to 0.09 to 1.04. The engine's thermal bound within the current and area rows lies between 6.29 (ff, 125 C) and 9.70 (ss, -40 C), and the measured ratio 5 % (tt, 27 C) to 32 % (ff, -40 C) below it. What the measurement of the earlier quad showed above holds for this one as far as these figures go; the SA current's kick at QUENCH rise was probed on the earlier quad only.
 
 Attempts 2 and 3
 ----------------
