@@ -230,8 +230,7 @@ proc sro::pfet_off {corner temp vsd} {
 
 # Quad study
 
-# Return the average current and the tail's margin at the SR current at each point of a quad
-# with its own TRIM and SR legs, and the mirror units of those legs
+# Return the average current and the tail's margins at each point of a quad with its own TRIM and SR legs
 #
 # The quench-off switches and the bank do not exist yet, so the settling takes
 # the quad's alone and the loss is the G0 of the pass.
@@ -239,22 +238,16 @@ proc sro::budget {data tank g0s quad points regen_time} {
     variable on_time
     variable period
     set design [dict create quad $quad switches {short 0 side 0} bank {side 20}]
-    set trim [size_trim $data $points]
-    set sa [sa_states $data $design $trim $points]
+    set sa [sa_states $data $design [size_trim $data $points] $points]
     set units [size_regen $data $tank $quad $g0s $sa $regen_time]
     set currents {}
-    set margins {}
     dict for {key point} $sa {
         lassign $key corner temp
         set mirror [mirror_state $data $corner $temp]
-        set sr [expr {[dict get $point current] + $units * [dict get $mirror unit]}]
         dict set currents $key [expr {([dict get $point current] * $on_time + $units * [dict get $mirror unit] * $regen_time) / $period
             + [dict get $mirror bias]}]
-        set tail [dict get [quad_state [dict get $data quad] $corner $temp [dict get $quad type] [dict get $quad fingers] $sr] tail]
-        dict set margins $key [expr {$tail - [dict get $mirror headroom]}]
     }
-    return [dict create currents $currents margins $margins regen $units \
-        legs [expr {[dict get $trim base] + 15 * [dict get $trim lsb] + $units}]]
+    return [dict create currents $currents margins [margins $data [dict create quad $quad sa $sa regen $units]]]
 }
 
 # Return the SA state of every point at its kept TRIM code, with the common-mode settling before it
@@ -278,11 +271,10 @@ proc sro::sa_states {data design trim criticals} {
 
 # Evaluate one quad candidate at every point
 #
-# The room is the area left for the quad and its mirror legs, so each
-# candidate fits with the SA and SR legs that it would carry itself. Its
-# margin at a point is the lesser of the tail's margins at the critical and at
-# the SR current.
-proc sro::candidate {data tank g0s type fingers regen_time room} {
+# Its margin at a point is the lesser of the tail's margins at the critical and
+# at the SR current. It fits until choose_quad has sized its design and found
+# that design over the area row.
+proc sro::candidate {data tank g0s type fingers regen_time} {
     variable headroom_margin
     set points {}
     set feasible 1
@@ -316,8 +308,6 @@ proc sro::candidate {data tank g0s type fingers regen_time room} {
     }
 
     # average current and SR margin of the quad with its own TRIM and SR legs, before the bank and switches exist
-    set legs Inf
-    set regen Inf
     set refused ""
     if {$worst_current != Inf} {
         if {[catch {budget $data $tank $g0s [dict create type $type fingers $fingers] $points $regen_time} found options]} {
@@ -327,10 +317,8 @@ proc sro::candidate {data tank g0s type fingers regen_time room} {
             set worst_current Inf
             set refused $found
         } else {
-            set legs [dict get $found legs]
-            set regen [dict get $found regen]
             dict for {key current} [dict get $found currents] {
-                set sr_margin [dict get $found margins $key]
+                set sr_margin [dict get $found margins $key sr]
                 dict set points $key estimate $current
                 dict set points $key sr_margin $sr_margin
                 dict set points $key margin [expr {min([dict get $points $key sa_margin], $sr_margin)}]
@@ -342,11 +330,9 @@ proc sro::candidate {data tank g0s type fingers regen_time room} {
     if {$worst_margin < $headroom_margin} {
         set feasible 0
     }
-    set area [quad_area $type $fingers]
-    set legs_area [expr {$legs * [mirror_area $data]}]
     return [dict create type $type fingers $fingers feasible $feasible margin $worst_margin \
-        merit $worst_merit current $worst_current area $area legs $legs regen $regen legs_area $legs_area \
-        fits [expr {$area + $legs_area <= $room}] refused $refused points $points]
+        merit $worst_merit current $worst_current area [quad_area $type $fingers] \
+        fits 1 refused $refused points $points]
 }
 
 # Return the area of one mirror unit's cell
@@ -357,19 +343,18 @@ proc sro::mirror_area {data} {
 
 # Pick the quad for the largest worst (Gm/I)/F that keeps the tail and holds the current row
 #
-# With the room "own", each candidate that the rules would take is sized with
-# the rest of its design in turn, its own SR leg included, and it fits when
-# that design fits the area row; the first that fits is kept, so the pick and
-# the area row agree. The rules run again after each sizing, until they take
-# a candidate already sized. With a room in um2 every candidate is held to
-# that room.
-proc sro::choose_quad {data tank g0s regen_time room} {
+# With sized 1, each candidate that the rules would take is sized with the
+# rest of its design in turn, its own SR leg included, and it fits when that
+# design fits the area row; the rules run again after each sizing, until they
+# take a candidate already sized, so the pick and the area row agree, and that
+# design is returned with it. With sized 0 the rules take every candidate as
+# fitting, as the first pass must before any bank exists.
+proc sro::choose_quad {data tank g0s regen_time sized} {
     variable pfet_fingers
     set candidates {}
     foreach type [quad::types] {
         foreach fingers $pfet_fingers {
-            lappend candidates [candidate $data $tank $g0s [lindex $type 0] $fingers $regen_time \
-                [expr {$room eq "own" ? Inf : $room}]]
+            lappend candidates [candidate $data $tank $g0s [lindex $type 0] $fingers $regen_time]
         }
     }
 
@@ -388,10 +373,11 @@ proc sro::choose_quad {data tank g0s regen_time room} {
         set settling [lsearch -inline -glob $reasons "the common mode settles after*"]
         refuse [expr {$settling ne "" ? $settling : [lindex $reasons 0]}]
     }
-    if {$room ne "own"} {
+    if {!$sized} {
         return [dict create best [pick $candidates] candidates $candidates sized 0 design {}]
     }
     set designs {}
+    set refusals {}
     while 1 {
         set best [pick $candidates]
         set key [list [dict get $best type] [dict get $best fingers]]
@@ -408,12 +394,18 @@ proc sro::choose_quad {data tank g0s regen_time room} {
                 return -options $options $message
             }
             dict set designs $key {}
+            dict set refusals $key $message
             dict set candidate fits 0
         } else {
             dict set designs $key $own
             dict set candidate fits [expr {$total <= [dict get $sro::limits area]}]
         }
         lset candidates $index $candidate
+    }
+
+    # the rules fall back to a candidate whose own design was refused only when every sized one was
+    if {[dict exists $refusals $key]} {
+        refuse [dict get $refusals $key]
     }
     return [dict create best $best candidates $candidates sized [dict size $designs] design [dict get $designs $key]]
 }
@@ -1010,16 +1002,11 @@ proc sro::design {data inductance regen_time} {
 
     # pass twice: quad, switches and bank, then the loss they leave, so that the bank's loss enters G0;
     # the second pick sizes each quad it would take with the rest of its design until one fits the area row
-    set study [choose_quad $data $tank $g0s $regen_time Inf]
+    set study [choose_quad $data $tank $g0s $regen_time 0]
     set first [rest $data $tank $g0s [dict get $study best]]
-    set study [choose_quad $data $tank [dict get $first g0s] $regen_time own]
-    set quad [dict get $study best]
-    set design [dict get $study design]
-    if {$design eq ""} {
-        set design [complete $data $tank [dict get $first g0s] $quad $regen_time]
-    }
-    return [dict merge $design [dict create l $inductance regen_time $regen_time tank $tank quad $quad \
-        study [dict remove $study design]]]
+    set study [choose_quad $data $tank [dict get $first g0s] $regen_time 1]
+    return [dict merge [dict get $study design] [dict create l $inductance regen_time $regen_time tank $tank \
+        quad [dict get $study best] study [dict remove $study design]]]
 }
 
 # Size a design around a quad at the G0s of the last pass: the quench-off switches and the bank, the G0 of the
@@ -1557,24 +1544,12 @@ proc sro::misses {summary} {
 # The half-step ratio does not depend on where the three MIM corners happen to
 # fall between codes, which the silicon's MIM will not repeat.
 proc sro::choose_inductance {study} {
-    set best {}
-    foreach entry $study {
-        if {![dict exists $entry summary]} {
-            continue
-        }
-        set missed [lsearch -all -inline -not -exact [dict get $entry misses] sensitivity]
-        dict set entry others [llength $missed]
-        if {$best eq ""
-                || [dict get $entry others] < [dict get $best others]
-                || ([dict get $entry others] == [dict get $best others]
-                    && [dict get $entry summary worst] > [dict get $best summary worst])} {
-            set best $entry
-        }
-    }
-    if {$best eq ""} {
-        error "no inductance gave a design"
-    }
-    return $best
+    return [first_by $study inductance_key "no inductance gave a design"]
+}
+
+# Return the rank of a design among inductances, the least first
+proc sro::inductance_key {entry} {
+    return [list [others_missed $entry] [expr {-[dict get $entry summary worst]}]]
 }
 
 # Pick the SR time of one inductance: the design that meets the most rows other than sensitivity, then the one
@@ -1584,20 +1559,34 @@ proc sro::choose_inductance {study} {
 # flow; a ratio that assumes it is a figure of the linear model, so such
 # points count against the design before its ratio does.
 proc sro::choose_regen_time {trials} {
+    return [first_by $trials regen_time_key "no SR time gave a design"]
+}
+
+# Return the rank of a design among SR times, the least first
+proc sro::regen_time_key {entry} {
+    return [list [others_missed $entry] [dict get $entry summary linear] [expr {-[dict get $entry summary worst]}]]
+}
+
+# Return how many rows other than sensitivity a design misses
+proc sro::others_missed {entry} {
+    return [llength [lsearch -all -inline -not -exact [dict get $entry misses] sensitivity]]
+}
+
+# Return the design with the least key, the first on a tie, passing over entries without a design
+proc sro::first_by {entries keyproc nothing} {
     set best {}
-    foreach entry $trials {
+    foreach entry $entries {
         if {![dict exists $entry summary]} {
             continue
         }
-        set missed [llength [lsearch -all -inline -not -exact [dict get $entry misses] sensitivity]]
-        set key [list $missed [dict get $entry summary linear] [expr {-[dict get $entry summary worst]}]]
+        set key [$keyproc $entry]
         if {$best eq "" || [compare_keys $key $best_key] < 0} {
             set best $entry
             set best_key $key
         }
     }
     if {$best eq ""} {
-        error "no SR time gave a design"
+        error $nothing
     }
     return $best
 }
