@@ -44,7 +44,7 @@ The netlist is built from the leaf-cell schematics in layout/cells/ at the engin
    * - part
      - contents
    * - -Gm quad
-     - the pfet pair and the nfet pair cross-coupled on TANKP and TANKN, the nfet sources on TAIL, with a group of four shorted dummy fingers of each type
+     - the subcircuit ``sro_core_quad`` (TANKP, TANKN, TAIL, VDD, VSS), as the tiler draws it: the pfet pair and the nfet pair cross-coupled on TANKP and TANKN, the nfet sources on TAIL, and one shorted dummy finger at each row end (4 pfet and 32 nfet dummies at 5.6 nH, from the floorplan in layout/quad_plan.tcl)
    * - mirror array
      - the bias reference (``sro_core_bias``, the beta multiplier of sizing/bias.tcl with its start-up leg) driving the gate GATE of a diode-connected reference unit; the SA base leg, the four TRIM legs of 1, 2, 4 and 8 LSB and the SR leg, each a group of mirror units with its enable on VDD, TRIM[k] and REGEN, joined at LEGS
    * - tail switch

@@ -352,7 +352,7 @@ At each inductance and SR time (60 and 100 ns unless ``-regen_times`` says other
 
 The SR time of each inductance is the one whose design meets the most rows other than the sensitivity row, then has the fewest points whose tail sits below the mirror unit's headroom at the SA or SR current, then gives the largest worst ratio at half a bank step. A shorter SR time needs a larger SR leg, whose current the tail cannot let flow at such a point, and a ratio there is a figure of the linear model: the prediction table marks it so, and the tail margins at both currents stand beside it.
 
-Once the inductance is chosen, the engine sizes that design again with each mirror-unit candidate (widths of 2 to 8 um and lengths of 0.5 to 4 um, each drawn in Magic for its cell size) and picks the unit with the least area whose tail stays 20 mV above its headroom at the SA and SR currents of every point within the area row. Without one, it takes the largest worst margin within the area row. When the pick differs from the drawn mirror_unit, the run says so, and the leaf cell's defaults are to be redrawn at the pick before the study is taken. Since the repairs of the SR time the run picks w 2 um, L 2 um while w 2 um, L 1 um is drawn: the room that the SR leg no longer takes lets the longer unit fit the area row at 5.6 nH (39870 um2), and it leaves the tail 212 mV below its headroom at the SR current at sf, -40 C against 269 mV. A scratch run of the whole study with that unit taken as drawn keeps 5.6 nH and 100 ns, picks it again, and predicts a worst ratio of 4.23 (3.81 at half a bank step) against 4.44 (4.01), with the tail below the headroom at 7 points against 8. The drawn unit stays at L 1 um for now, against that rule, because its gate capacitance would double on the mirror gate that sets the startup row (1.60 us at ss, 125 C against the 2 us limit in attempt 1), and because attempt 2 reworks the tail (doc/sensitivity.rst); the run's message stays until then.
+Once the inductance is chosen, the engine sizes that design again with each mirror-unit candidate (widths of 2 to 8 um and lengths of 0.5 to 4 um, each drawn in Magic for its cell size) and picks the unit with the least area whose tail stays 20 mV above its headroom at the SA and SR currents of every point within the area row. Without one, it takes the largest worst margin within the area row. When the pick differs from the drawn mirror_unit, the run says so, and the leaf cell's defaults are to be redrawn at the pick before the study is taken. Since the repairs of the SR time the run picks w 2 um, L 2 um while w 2 um, L 1 um is drawn: the room that the SR leg no longer takes lets the longer unit fit the area row at 5.6 nH (39894 um2 with the drawn quad), and it leaves the tail 228 mV below its headroom at the SR current at sf, -40 C against 269 mV. A scratch run of the whole study with that unit taken as drawn, made before the engine took the drawn quad's area, keeps 5.6 nH and 100 ns, picks it again, and predicts a worst ratio of 4.23 (3.81 at half a bank step) against 4.44 (4.01), with the tail below the headroom at 7 points against 8. The drawn unit stays at L 1 um for now, against that rule, because its gate capacitance would double on the mirror gate that sets the startup row (1.60 us at ss, 125 C against the 2 us limit in attempt 1), and because attempt 2 reworks the tail (doc/sensitivity.rst); the run's message stays until then.
 
 The loop-resistance allowance stands for the resistance in series with the tank capacitance that the layout adds: the tank straps, the contacts and the capacitor plates. A resistance r in series with C adds r (w0 C)^2 = r / (w0 L)^2 across the tank at resonance, in proportion to the inductor's own Rs, so the allowance is a share of G0 that the tiler must meet.
 
@@ -375,7 +375,7 @@ Limits of the engine
 * The quad is characterised on an ideal tail, so a tail node below the mirror's headroom shows as a negative margin and is not simulated with the real mirror. The netlist's tail switch (doc/netlist.rst) drops a few mV more at the SR current, which the margins leave out. tests/test_sizing_regen.tcl holds the SR margin to a schematic .op of the block with its own mirror: at ff, 125 C (294 mV) the .op carries 608.4 uA against the engine's 606.4 uA and its tail gives a margin of 295 mV, and at sf, -40 C (-269 mV) it carries 305.1 of the 380.1 uA that the prediction assumes (80 %).
 * The average current takes the bias reference's VDD current and the legs. The leakage of the enable logic, about 2 uA at fs and ff, 125 C with QUENCH low in the netlist, is left out.
 * The noise of the whole window is taken at the SA current, and the SR step is taken as linear. The offset is held at its SA-state value through regeneration, while the tank moves toward its free-running frequency, which makes the ratio slightly optimistic.
-* The area is the sum of the drawn leaf cells' boxes, the bank units widened with their MIM and switch, and 30 % for routing. It is an estimate until the tiler exists, and the choice of inductance can turn on it.
+* The quad's area is the box that the tiler draws (layout/quad_plan.tcl places every finger, track, strap, bus and the guard ring, and ``make layout`` draws from the same plan), so every candidate counts the quad as drawn. The other parts are the sum of the drawn leaf cells' boxes, the bank units widened with their MIM and switch, and 30 % for routing over them. The drawn quad carries no routing share, because its wiring is drawn; the wiring between the sub-cells is still an estimate until the top assembly is drawn, and the choice of inductance can turn on it. At 5.6 nH the drawn quad takes 5054 um2 against the 3514 um2 that the leaf boxes gave (4568 um2 with their routing share), and the design's area goes from 39473 to 39958 um2.
 * The kick of the common-mode fall assumes a 0.1 % mismatch between the pins and a tank that rings by 2/(w0 t) of a ramp of length t.
 
 Checks of the engine
@@ -474,7 +474,7 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
      - 5.46 (fs 125)
      - 1.64
      - 242.5 (ff 125)
-     - 68543
+     - 70206
      - 92.9
      - current, sensitivity, area
    * - 3.9
@@ -484,7 +484,7 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
      - 5.02 (fs 125)
      - 1.51
      - 204.1 (ff 125)
-     - 60707
+     - 62370
      - 92.8
      - current, sensitivity, area
    * - 4.7
@@ -494,7 +494,7 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
      - 4.66 (fs 125)
      - 1.40
      - 169.5 (fs 125)
-     - 51546
+     - 52125
      - 93.2
      - current, sensitivity, area
    * - 5.6
@@ -504,7 +504,7 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
      - 4.01 (fs 125)
      - 1.20
      - 143.1 (fs 125)
-     - 39473
+     - 39958
      - 84.9
      - sensitivity
    * - 6.8
@@ -514,18 +514,18 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
      - 3.39 (fs 125)
      - 1.02
      - 135.1 (fs 125)
-     - 38425
+     - 39176
      - 86.0
      - sensitivity
    * - 8.2
      - 100
-     - 192 x 4 um, nfet x4 at L 0.3 um
-     - 2.95 (fs 125)
-     - 2.83 (fs 125)
-     - 0.85
-     - 133.4 (fs 125)
-     - 39820
-     - 89.9
+     - 192 x 4 um, nfet x2 at L 0.3 um
+     - 2.65 (fs 125)
+     - 2.63 (fs 125)
+     - 0.79
+     - 134.6 (fs 125)
+     - 36046
+     - 90.5
      - sensitivity
    * - 10.0
      - 100
@@ -534,7 +534,7 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
      - 2.63 (fs 125)
      - 0.79
      - 118.6 (fs 125)
-     - 38871
+     - 39158
      - 81.3
      - sensitivity
    * - 12.0
@@ -544,11 +544,11 @@ The engine sizes the block at every E12 inductance from 2.7 to 12 nH and predict
      - 2.82 (fs 125)
      - 0.85
      - 91.7 (fs 125)
-     - 38382
+     - 39008
      - 94.4
      - sensitivity
 
-The engine chose 5.6 nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio at half a bank step. It misses the sensitivity row, which stays on the pending list with these figures. The worst ratio is 4.44 at fs 125 with the chosen code's offset and 4.01 at fs 125 at half a bank step. The largest average current is 143.1 uA at fs 125, and the area is 39473 um2.
+The engine chose 5.6 nH, the inductance that meets the most rows other than the sensitivity row and then gives the largest worst ratio at half a bank step. It misses the sensitivity row, which stays on the pending list with these figures. The worst ratio is 4.44 at fs 125 with the chosen code's offset and 4.01 at fs 125 at half a bank step. The largest average current is 143.1 uA at fs 125, and the area is 39958 um2.
 
 .. list-table:: Sizes at 5.6 nH
    :header-rows: 1
@@ -597,7 +597,7 @@ Every G0 carries a loop-resistance allowance of 20 mohm in series with the tank 
 
 The 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 13.4 % of the least critical current. A step of 5 % would need 6 bits, which changes the port list. The block counts 156 devices after merging, against a budget of about 120.
 
-The quad is picked by the rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within 30 mV of the closest tail, within the current and area rows" from 144 candidates (nfet length, nfet over pfet width, pfet fingers). The second pass sized 9 of them with the rest of their designs, each with its own SA and SR legs, before the rules took one whose design fits the area row: the quad and its legs take 5331 um2 of the 5736 um2 that the rest of the design leaves within 40000 um2 after the routing share. Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give.
+The quad is picked by the rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within 30 mV of the closest tail, within the current and area rows" from 144 candidates (nfet length, nfet over pfet width, pfet fingers). The second pass sized 9 of them with the rest of their designs, each with its own SA and SR legs, before the rules took one whose design fits the area row: the drawn quad and its legs with their routing share take 7415 um2 of the 7457 um2 that the rest of the design leaves within 40000 um2. Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give.
 
 .. list-table:: Quad at each point
    :header-rows: 1
@@ -845,61 +845,61 @@ The engine then sizes the design at 5.6 nH again with each mirror-unit candidate
    * - w 2 um, L 0.5 um
      - 1.45 x 3.10
      - 0.356
-     - 39571
-     - -228 at sf, -40 C
-     - -292 at sf, -40 C
+     - 39274
+     - -225 at sf, -40 C
+     - -289 at sf, -40 C
    * - w 4 um, L 0.5 um
      - 1.45 x 5.11
      - 0.378
-     - 39662
-     - -283 at ss, -40 C
-     - -350 at sf, -40 C
+     - 39978
+     - -264 at sf, -40 C
+     - -333 at sf, -40 C
    * - w 2 um, L 1 um
      - 1.95 x 3.10
      - 0.336
-     - 39473
+     - 39958
      - -205 at sf, -40 C
      - -269 at sf, -40 C
    * - w 4 um, L 1 um
      - 1.95 x 5.11
      - 0.353
-     - 39920
-     - -284 at ss, -40 C
-     - -355 at sf, -40 C
+     - 42845
+     - -228 at ss, -40 C
+     - -288 at sf, -40 C
    * - w 8 um, L 1 um
      - 1.95 x 9.11
      - 0.352
-     - 45394
+     - 46272
      - -247 at ss, -40 C
      - -302 at ss, -40 C
    * - w 2 um, L 2 um
      - 2.95 x 3.10
      - 0.225
-     - 39870
-     - -141 at sf, -40 C
-     - -212 at sf, -40 C
+     - 39894
+     - -155 at sf, -40 C
+     - -228 at sf, -40 C
    * - w 4 um, L 2 um
      - 2.95 x 5.11
      - 0.240
-     - 44210
+     - 45088
      - -118 at ss, -40 C
      - -176 at sf, -40 C
    * - w 8 um, L 2 um
      - 2.95 x 9.11
      - 0.292
-     - 49395
+     - 50273
      - -187 at ss, -40 C
      - -243 at ss, -40 C
    * - w 4 um, L 4 um
      - 4.95 x 5.11
      - 0.188
-     - 48696
+     - 49574
      - -49 at ss, -40 C
      - -104 at ss, -40 C
    * - w 8 um, L 4 um
      - 4.95 x 9.11
      - 0.151
-     - 57396
+     - 58274
      - -36 at ss, -40 C
      - -92 at ss, -40 C
 
@@ -1476,26 +1476,26 @@ The SR time trades the SA window against the SR step. The engine sizes the chose
      - 4.36 (fs 125)
      - 4.01 (fs 125)
      - 138.3 (ff 125)
-     - 43369
+     - 44404
      - -319 (sf, -40 C)
    * - 40
-     - 276
+     - 300
      - 258
-     - 7.67 / 5.29 (linear model)
-     - 4.39 (fs 125)
-     - 3.69 (fs 125)
-     - 146.8 (fs 125)
-     - 39834
-     - -349 (sf, -40 C)
+     - 7.30 / 5.17 (linear model)
+     - 3.99 (fs 125)
+     - 3.84 (fs 125)
+     - 150.5 (ff 125)
+     - 39889
+     - -403 (sf, -40 C)
    * - 60
-     - 182
-     - 237
-     - 7.42 / 5.49 (linear model)
-     - 4.10 (fs 125)
-     - 4.07 (fs 125)
-     - 144.8 (ff 125)
-     - 39615
-     - -343 (sf, -40 C)
+     - 177
+     - 238
+     - 7.53 / 5.39 (linear model)
+     - 4.21 (fs 125)
+     - 3.85 (fs 125)
+     - 144.1 (ff 125)
+     - 39958
+     - -324 (sf, -40 C)
    * - 100
      - 102
      - 197
@@ -1503,7 +1503,7 @@ The SR time trades the SA window against the SR step. The engine sizes the chose
      - 4.44 (fs 125)
      - 4.01 (fs 125)
      - 143.1 (fs 125)
-     - 39473
+     - 39958
      - -269 (sf, -40 C)
 
 .. list-table:: Current and common mode at each point
@@ -1711,7 +1711,7 @@ The charge at QUENCH rise comes back from VDD when the quench-off switches pull 
      - area (um2)
      - devices after merging
    * - quad
-     - 3514
+     - 5054
      - 6
    * - bank
      - 18919
@@ -1732,10 +1732,10 @@ The charge at QUENCH rise comes back from VDD when the quench-off switches pull 
      - 91
      - 30
    * - routing
-     - 9109
+     - 8055
      - 
    * - total
-     - 39473
+     - 39958
      - 156
 
 .. list-table:: Halved quad (fault gm_width_halved)

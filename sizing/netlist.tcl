@@ -18,6 +18,7 @@ namespace eval netlist {
 }
 source [file join $netlist::here kit.tcl]
 source [file join $netlist::here bias.tcl]
+source [file join [file dirname $netlist::here] layout quad_plan.tcl]
 
 # Read the sizes file into a dict, refusing anything but key and value lines
 proc netlist::read_sizes {path} {
@@ -185,18 +186,22 @@ proc netlist::text {sizes source} {
         XM1 [dict create w [dict get $bank switch]]]] ""
     lappend lines [gates] "" [bias::subckt [dict get $sizes bias] sro_core_bias] ""
 
-    lappend lines ".subckt sro_core [join $ports]"
-
-    # quad with one dummy finger at each row end, two rows a pair
+    # quad as the tiler draws it, with one dummy finger at each row end
     set pfets [dict get $quad pfet_fingers]
     set nfets [dict get $quad nfet_fingers]
-    lappend lines "* -Gm quad" \
+    set plan [quad_plan::plan [dict create fingers $nfets w [dict get $quad nfet_w] l [dict get $quad nfet_l]] \
+        [dict create fingers $pfets w $pfet_w l $pfet_l]]
+    lappend lines ".subckt sro_core_quad TANKP TANKN TAIL VDD VSS" \
         "XQP1 TANKP TANKN VDD VDD sro_core_pfet_finger m=$pfets" \
         "XQP2 TANKN TANKP VDD VDD sro_core_pfet_finger m=$pfets" \
         "XQN1 TANKP TANKN TAIL VSS sro_core_nfet_finger m=$nfets" \
         "XQN2 TANKN TANKP TAIL VSS sro_core_nfet_finger m=$nfets" \
-        "XQPD VDD VDD VDD VDD sro_core_pfet_finger m=4" \
-        "XQND VSS VSS VSS VSS sro_core_nfet_finger m=4"
+        "XQPD VDD VDD VDD VDD sro_core_pfet_finger m=[dict get $plan dummies pfet]" \
+        "XQND VSS VSS VSS VSS sro_core_nfet_finger m=[dict get $plan dummies nfet]" \
+        ".ends sro_core_quad" ""
+
+    lappend lines ".subckt sro_core [join $ports]"
+    lappend lines "* -Gm quad" "XQUAD TANKP TANKN TAIL VDD VSS sro_core_quad"
 
     # mirror array on the reference's gate, its legs joined at LEGS and switched onto the tail by QON
     variable tail_switch

@@ -53,6 +53,7 @@ source [file join $sro::here quad.tcl]
 source [file join $sro::here bank.tcl]
 source [file join $sro::here bias.tcl]
 source [file join $sro::here gmid.tcl]
+source [file join $sro::root layout quad_plan.tcl]
 
 # Read the limits the engine predicts against, in SI units, and the temperatures of the points
 proc sro::read_limits {path} {
@@ -1260,28 +1261,25 @@ proc sro::bounded {data entry cap} {
     return $entry
 }
 
-# Return the drawn area of a quad, each pair two rows with a dummy at each row end
+# Return the drawn area of a quad as the tiler places it, its ring included
 proc sro::quad_area {type pfets} {
     lassign [lsearch -inline -index 0 [quad::types] $type] name length ratio
     set nfets [expr {round($pfets * $ratio * [dict get $sro::pfet_finger w] / $sro::nfet_finger_width)}]
-    lassign [leaf_size pfet_finger] pfet_w pfet_h
-    lassign [leaf_size nfet_finger] nfet_w nfet_h
-
-    # nfet fingers scale their drawn length from the leaf's 0.15 um
-    set long_w [expr {$nfet_w + $length - 0.15}]
-    return [expr {(2 * $pfets + 4) * $pfet_w * $pfet_h + (2 * $nfets + 4) * $long_w * $nfet_h}]
+    set plan [quad_plan::plan [dict create fingers $nfets w $sro::nfet_finger_width l $length] \
+        [dict merge $sro::pfet_finger [dict create fingers $pfets]]]
+    return [quad_plan::area $plan]
 }
 
 # Return the area left for the quad and its SA and SR legs by the rest of a design
 #
 # Every part but the quad and the legs' mirror units counts, the reference
-# unit included, with the routing share over all of it. A design fits the area
-# row when its quad and legs fit this room.
+# unit included, with the routing share over it. A design fits the area row
+# when its drawn quad and its legs with their routing share fit this room.
 proc sro::room {data design} {
     variable routing
     set parts [area $data $design]
-    return [expr {[dict get $sro::limits area] / $routing - ([dict get $parts total] / $routing - [dict get $parts quad]
-        - [legs_area $data $design])}]
+    return [expr {[dict get $sro::limits area] - ([dict get $parts total] - [dict get $parts quad]
+        - $routing * [legs_area $data $design])}]
 }
 
 # Return the area of a design's SA and SR legs, without the reference unit
@@ -1322,12 +1320,15 @@ proc sro::area {data design} {
     dict set parts bias [expr {[dict get $data bias_devices] * [mirror_area $data] / 2}]
     dict set parts logic [expr {$sro::logic_devices * [mirror_area $data] / 2}]
 
+    # the drawn quad holds its own wiring, the estimated parts take the routing share
     set total 0
     dict for {name value} $parts {
-        set total [expr {$total + $value}]
+        if {$name ne "quad"} {
+            set total [expr {$total + $value}]
+        }
     }
     dict set parts routing [expr {($routing - 1) * $total}]
-    dict set parts total [expr {$routing * $total}]
+    dict set parts total [expr {$routing * $total + [dict get $parts quad]}]
     return $parts
 }
 
@@ -2164,8 +2165,8 @@ proc sro::report {data study chosen unit halved trade} {
     lappend lines "The 4-bit TRIM spans the critical current of every point with a [figure $sro::trim_margin 100 0] % margin at both ends, so its step is [figure [dict get $trim step] 100 1] % of the least critical current. A step of [figure $sro::trim_step 100 0] % would need [dict get $trim bits_for_step] bits, which changes the port list. The block counts [dict get $devices total] devices after merging, against a budget of about 120." ""
     set quad [dict get $chosen design quad]
     set room [room $data [dict get $chosen design]]
-    set taken [expr {[dict get $chosen area quad] + [legs_area $data [dict get $chosen design]]}]
-    lappend lines "The quad is picked by the rule \"[dict get $quad rule]\" from [llength [dict get $chosen design study candidates]] candidates (nfet length, nfet over pfet width, pfet fingers). The second pass sized [dict get $chosen design study sized] of them with the rest of their designs, each with its own SA and SR legs, before the rules took one whose design fits the area row: the quad and its legs take [figure $taken 1 0] um2 of the [figure $room 1 0] um2 that the rest of the design leaves within [figure [dict get $sro::limits area] 1 0] um2 after the routing share. Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give." ""
+    set taken [expr {[dict get $chosen area quad] + $sro::routing * [legs_area $data [dict get $chosen design]]}]
+    lappend lines "The quad is picked by the rule \"[dict get $quad rule]\" from [llength [dict get $chosen design study candidates]] candidates (nfet length, nfet over pfet width, pfet fingers). The second pass sized [dict get $chosen design study sized] of them with the rest of their designs, each with its own SA and SR legs, before the rules took one whose design fits the area row: the drawn quad and its legs with their routing share take [figure $taken 1 0] um2 of the [figure $room 1 0] um2 that the rest of the design leaves within [figure [dict get $sro::limits area] 1 0] um2. Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give." ""
     lappend lines [quad_table $data $chosen]
     lappend lines [margin_table $data $chosen]
     lappend lines "The engine then sizes the design at $l nH again with each mirror-unit candidate and picks the unit by the rule \"[dict get $unit rule]\". The headroom of a unit is the drain voltage at which it carries 95 % of the current it carries at the reference unit's own drain voltage (VDS = VG), from the sweeps of sizing/bias.tcl. Below the knee, the lvt device's output conductance still costs several per cent for each 0.1 V, so a longer unit holds its current better than a wider one." ""

@@ -196,10 +196,10 @@ foreach {corner temp} {tt 27 fs 125 ff 125} {
         set levels [dict create quench 1 regen 0 pd 0 code [dict get $predicted point sa_code] trim [dict get $predicted point trim]]
         set devices {}
         foreach device {xqn1 xqn2} {
-            lappend devices "@m.xdut.$device.xm1.msky130_fd_pr__nfet_01v8_lvt\[id\]"
+            lappend devices "@m.xdut.xquad.$device.xm1.msky130_fd_pr__nfet_01v8_lvt\[id\]"
         }
         foreach device {xqp1 xqp2} {
-            lappend devices "@m.xdut.$device.xm1.msky130_fd_pr__pfet_01v8_lvt\[id\]"
+            lappend devices "@m.xdut.xquad.$device.xm1.msky130_fd_pr__pfet_01v8_lvt\[id\]"
         }
         set vectors [concat v(tankp) v(tankn) $devices]
         foreach name {sa held} {

@@ -203,15 +203,15 @@ case "sizing room of the 5.6 nH design against a hand count" {
     regen_near "mirror part, um2" [dict get $parts mirror] [expr {($units + 1) * $cell}] "hand" 1e-9
     set others [expr {[dict get $parts bank] + [dict get $parts fixed] + [dict get $parts switches] + [dict get $parts bias]
         + [dict get $parts logic] + $cell}]
-    set room [expr {40000 / 1.3 - $others}]
+    set room [expr {40000 - 1.3 * $others}]
     regen_near "room for the quad and its legs, um2" [sro::room $regen_data $regen_design] $room "hand" 1e-9
-    set taken [expr {[dict get $parts quad] + $units * $cell}]
-    puts [format "      quad %.0f um2 and %d leg units of %.2f um2 take %.0f of %.0f um2; the area is %.0f um2" \
+    set taken [expr {[dict get $parts quad] + 1.3 * $units * $cell}]
+    puts [format "      drawn quad %.0f um2 and %d leg units of %.2f um2 take %.0f of %.0f um2; the area is %.0f um2" \
         [dict get $parts quad] $units $cell $taken $room [dict get $parts total]]
     if {($taken <= $room) != ([dict get $parts total] <= 40000)} {
         error "the room says the quad [expr {$taken <= $room ? "fits" : "does not fit"}], the area row says [dict get $parts total] um2"
     }
-    regen_near "area, um2" [dict get $parts total] [expr {1.3 * ($taken + $others)}] "hand" 1e-9
+    regen_near "area, um2" [dict get $parts total] [expr {1.3 * ($units * $cell + $others) + [dict get $parts quad]}] "hand" 1e-9
 
     # the room that an SR leg as large as the SA leg would have left
     set sa [expr {[dict get $trim base] + 15 * [dict get $trim lsb]}]
