@@ -10,7 +10,7 @@ CELLS := nfet_finger pfet_finger mim_unit mirror_unit guard_segment guard_corner
 MAGS := $(CELLS:%=build/mag/%.mag) build/mag/guard_ring.mag
 ENGINE := $(addprefix sizing/,sro.tcl theory.tcl quad.tcl bank.tcl bias.tcl gmid.tcl kit.tcl)
 
-.PHONY: all cells layout figures gmid tables sizing netlist test signoff clean
+.PHONY: all cells layout ring figures gmid tables sizing netlist test signoff clean
 
 all: cells gmid
 
@@ -60,6 +60,14 @@ build/figures/%.png: build/mag/%.mag layout/gds.tcl layout/figure.py
 figures: build/figures/sro_core_quad.png
 	@mkdir -p doc/figures
 	cp $^ doc/figures/
+
+# write the drawn quad as GDS and check its guard ring, without redrawing the quad
+ring:
+	@test -f build/mag/sro_core_quad.mag || { echo "ring: build/mag/sro_core_quad.mag is missing, run make layout first"; exit 1; }
+	@mkdir -p build/gds build/log
+	@rm -f build/gds/sro_core_quad.gds
+	@$(MAGIC) layout/gds.tcl sro_core_quad build/mag build/gds/sro_core_quad.gds </dev/null >build/log/gds.log 2>&1 || { tail -3 build/log/gds.log; exit 1; }
+	@$(PYTHON) layout/ring_check.py build/gds/sro_core_quad.gds sro_core_quad
 
 # size sro_core and take the generated tables into doc/sizing.rst
 sizing: build/sizing/sro.dict
