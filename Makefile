@@ -10,7 +10,7 @@ CELLS := nfet_finger pfet_finger mim_unit mirror_unit guard_segment guard_corner
 MAGS := $(CELLS:%=build/mag/%.mag) build/mag/guard_ring.mag
 ENGINE := $(addprefix sizing/,sro.tcl theory.tcl quad.tcl bank.tcl bias.tcl gmid.tcl kit.tcl)
 
-.PHONY: all cells layout ring figures gmid tables sizing netlist test signoff clean
+.PHONY: all cells layout ring figures gmid tables sizing netlist test signoff quad clean
 
 all: cells gmid
 
@@ -68,6 +68,14 @@ ring:
 	@rm -f build/gds/sro_core_quad.gds
 	@$(MAGIC) layout/gds.tcl sro_core_quad build/mag build/gds/sro_core_quad.gds </dev/null >build/log/gds.log 2>&1 || { tail -3 build/log/gds.log; exit 1; }
 	@$(PYTHON) layout/ring_check.py build/gds/sro_core_quad.gds sro_core_quad
+
+# extract the drawn quad with its parasitics
+build/extracted/sro_core_quad.spice: build/mag/sro_core_quad.mag
+	signoff extract signoff/sro.toml sro_core_quad
+
+# hold the extracted quad's pin capacitances and Gnet against the schematic
+quad: build/extracted/sro_core_quad.spice
+	@tclsh bench/quad.tcl
 
 # size sro_core and take the generated tables into doc/sizing.rst
 sizing: build/sizing/sro.dict

@@ -1,0 +1,1 @@
+* sro_core_quad extraction cut short
