@@ -76,7 +76,7 @@ First review
      - Metal between the two tank rails could crash the frequency bench, which is no catch, and a short inside one unit moves the bank by one step only.
      - breaks the faults check
      - The short joins one unit's two tank-side terminals (TANKP and TANKN of mim_unit, both on metal3), which kills the tank, and every bench prints a failing figure when the tank does not oscillate.
-     - The two bank-short fault entries (steps 5 and 6). Listed as part:fault:bank_unit_short.
+     - The two bank-short fault entries (steps 5 and 6). The quad's tiler (step 5, first part) keeps the tank nets apart inside sro_core_quad, TANKP on its metal3 bus along the top and TANKN along the bottom, and lvs in ``signoff run`` matches the drawn quad to its schematic. The bank's layout, where the short is planted, comes with the second part of step 5. Listed as part:fault:bank_unit_short.
    * - 13
      - The gm/ID tables stopped at VSB = 0 while the quad's nfets sit about 0.25 V above the tail.
      - degrades prediction margin
@@ -119,7 +119,7 @@ Second review
      - At QUENCH rise the tank common mode falls about 0.5 V into up to 32 pF of bank MIM. Stiff VSS holds cost the tail about 16 pC (50 ns of the SA window at 310 uA); weak ones let the on-units' switch nodes fall to about -0.5 V and forward-bias their junctions, every cycle.
      - costs sensitivity, risks junction forward bias
      - The gate of mim_unit's VSS hold devices is its own port, HOLD, apart from the switch gate EN, so the bank can turn the VSS holds off while QUENCH is low and the capacitors keep their on-state charge between cycles. The settling is budgeted with the whole bank on.
-     - The netlist gates each bank bit's HOLD by QON, a transmission gate from CODE[k] that is pulled to VSS while QUENCH is low or PD is high, so the holds are off in the off-time and the bank keeps its charge. HOLD0 follows QON within 2.2 ns at fs, 125 C and 2.0 ns at ss, -40 C (tests/test_netlist.tcl). The engine's settling budget and the settling run of tests/test_sizing.tcl: 0.6 to 7.8 ns at 5.6 nH in the study after the repairs of the SR time, and at tt, 27 C two quench cycles of the 6.8 nH test design settle in 4.4 ns against the engine's 6.8 ns with the switch nodes at -0.044 V or above, while holds left on let them dip to -0.239 V (since the repairs of the SR time moved that design's quad, the engine's figure lies outside the test's 30 % and the case is a listed miss, miss:sizing_settle_tt27). The tiler (step 5) is not built yet. The regeneration bench found the other side of this choice: with QUENCH low an on-unit's switch nodes float, so after power-down or a long pause they sit near VDD and the first on-time sees an open bank for about 80 ns (the kicked tank rang at 425 MHz for its first 25 ns at tt, 27 C in a probe outside the repository). In periodic operation each on-time's holds bring the nodes back down, and the bench starts every on-time from that periodic charge (doc/sensitivity.rst). Whether the block may need a first cycle after PD before it receives is a question for attempt 2.
+     - The netlist gates each bank bit's HOLD by QON, a transmission gate from CODE[k] that is pulled to VSS while QUENCH is low or PD is high, so the holds are off in the off-time and the bank keeps its charge. HOLD0 follows QON within 2.2 ns at fs, 125 C and 2.0 ns at ss, -40 C (tests/test_netlist.tcl). The engine's settling budget and the settling run of tests/test_sizing.tcl: 0.6 to 7.8 ns at 5.6 nH in the study after the repairs of the SR time, and at tt, 27 C two quench cycles of the 6.8 nH test design settle in 4.4 ns against the engine's 6.8 ns with the switch nodes at -0.044 V or above, while holds left on let them dip to -0.239 V (since the repairs of the SR time moved that design's quad, the engine's figure lies outside the test's 30 % and the case is a listed miss, miss:sizing_settle_tt27). The quad's tiler (step 5, first part) is built, the bank's is not yet. The regeneration bench found the other side of this choice: with QUENCH low an on-unit's switch nodes float, so after power-down or a long pause they sit near VDD and the first on-time sees an open bank for about 80 ns (the kicked tank rang at 425 MHz for its first 25 ns at tt, 27 C in a probe outside the repository). In periodic operation each on-time's holds bring the nodes back down, and the bench starts every on-time from that periodic charge (doc/sensitivity.rst). Whether the block may need a first cycle after PD before it receives is a question for attempt 2.
 
 Probe of the quad on the tank
 -----------------------------
@@ -233,12 +233,12 @@ Review of the revised plan (third round)
      - The tank loss had no allowance for on-chip series resistance. At 5.6 nH each 36 mohm of strap or contact adds 10 % to G0, and at ff, 125 C 43 mohm moves the current over the row.
      - blocks current after extraction
      - A loop-resistance allowance in the engine's G0, the fixed array next to the pins, tank straps as parallel metal4 and metal5 plates, full contact arrays, and the extracted passive tank's decay held against the engine's G0.
-     - The engine carries 20 mohm in every G0, which adds 99.2 uS at 5.6 nH (5.6 % of Gp), and doc/sizing.rst states it for the tiler to meet. With it the largest predicted current is 143.3 uA at ff, 125 C, against 139.8 uA without (case "sizing loop allowance by hand" of tests/test_sizing.tcl holds r / (w0 L)^2). The extracted passive-tank decay comes with the tiler (step 5).
+     - The engine carries 20 mohm in every G0, which adds 99.2 uS at 5.6 nH (5.6 % of Gp), and doc/sizing.rst states it for the tiler to meet. With it the largest predicted current is 143.3 uA at ff, 125 C, against 139.8 uA without (case "sizing loop allowance by hand" of tests/test_sizing.tcl holds r / (w0 L)^2). The quad's tiler keeps sro_core_quad out of the tank loop: it is a shunt element on the pins, whose tank buses are metal3 along its top and bottom edge (75.6 x 1.5 um) for the top assembly to strap from above. Its own wiring shows in Gnet, and the extracted quad's is 0.04 % below the schematic's at the engine's critical current at tt, 27 C (``make quad``, doc/cells.rst). The extracted passive-tank decay comes with the bank's tiler (step 5, second part).
    * - V3
      - A stacked fixed array with its metal3 plate on one pin puts about 70 fF more on that pin, and the common-mode fall at QUENCH rise then kicks the tank by 56 to 140 uV, as much as the input builds, and corrupts the kicked run.
      - blocks sensitivity after extraction
      - The fixed array in mirrored halves, a layout check of the two pins' extracted capacitance to VSS, the engine's kick from the extracted imbalance, and a bench that subtracts the no-input run before it takes envelopes and keeps D in OFF.
-     - The netlist writes the fixed array in mirrored halves: each pin takes the same terminal of one cap_mim_m3_1 group and of one cap_mim_m3_2 group (XF1 to XF4). The regeneration bench subtracts the no-input run from its kicked and impulse runs and keeps that run's end envelope as D in OFF: D stays below 0.001 mV at the 15 points of the symmetric schematic, and reaches 15.5 mV over the 30 mismatch samples at tt, 27 C, where device mismatch alone kicks the tank and sets OFF (doc/sensitivity.rst). The impulse checks agree with the kicked curve within 2.52 % at all 45 runs. The pin-balance check and the engine's kick from the extracted imbalance come with the tiler (step 5).
+     - The netlist writes the fixed array in mirrored halves: each pin takes the same terminal of one cap_mim_m3_1 group and of one cap_mim_m3_2 group (XF1 to XF4). The regeneration bench subtracts the no-input run from its kicked and impulse runs and keeps that run's end envelope as D in OFF: D stays below 0.001 mV at the 15 points of the symmetric schematic, and reaches 15.5 mV over the 30 mismatch samples at tt, 27 C, where device mismatch alone kicks the tank and sets OFF (doc/sensitivity.rst). The impulse checks agree with the kicked curve within 2.52 % at all 45 runs. The drawn quad loads its pins alike: 142.06 and 141.64 fF to VSS, 137.78 and 138.39 fF to VDD and 687.04 and 687.08 fF to TAIL in its extraction at tt, 27 C (``make quad``, doc/cells.rst). The pin-balance check of the whole bank and the engine's kick from the extracted imbalance come with the bank's tiler (step 5, second part).
    * - V4
      - At 30 points per RF period an oscillating tank runs 0.363 % slow, so a code truly 1.19 % off would read 0.83 % and pass.
      - breaks the frequency row and the model proof
