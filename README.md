@@ -11,8 +11,8 @@ You need the SKY130 kit (sky130A) under `PDK_ROOT` and these tools on your PATH:
 | tool | used for |
 |---|---|
 | tclsh 8.6, make, patch | the build and the tests |
-| Magic | drawing the leaf cells, extraction |
-| Netgen, KLayout | LVS and DRC, through `signoff` |
+| Magic | drawing the leaf cells and the tiled quad, extraction |
+| Netgen, KLayout | LVS and DRC, through `signoff`; KLayout's Python module (`$PYTHON_EXE`, else `python3`) for the ring check and the layout figures |
 | ngspice | the gm/ID tables, benches and simulation tests |
 | gnuplot | the figures of the gm/ID tables |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the faults |
@@ -26,6 +26,9 @@ Either may come first on a fresh clone. After a change of the engine or a leaf s
 
     make sizing  # sizes sro_core into build/sizing/sro.dict and writes the study's tables into doc/sizing.rst
     make netlist # writes netlist/sro_core.spice and netlist/sro_core.points from the study
+    make layout  # tiles sro_core_quad from the study into build/mag/, with its picture in build/figures/
+    make ring    # proves the drawn quad's guard ring one closed loop around every gate
+    make quad    # extracts the drawn quad and holds its Gnet against the schematic's, with its pins' capacitances
 
 To run one test file, name it: `tclsh tests/run.tcl test_gmid`.
 
@@ -52,8 +55,8 @@ The specification is fixed in signoff/sro.limits.toml, a copy of the locked file
 | sizing/ | the kit's model header, the gm/ID lookup, the thesis model, the sizing engine with its quad, bank and bias characterisation, and the netlist writer |
 | netlist/ | the generated netlist of sro_core and the engine's predictions that the benches start from |
 | layout/cells/ | leaf-cell scripts (Magic Tcl) and their SPICE schematics |
-| layout/ | the guard-ring assembly, later the tiler |
-| bench/ | the bank, release, startup and regeneration benches (Tcl command benches that signoff runs), the noise-sizing check and the confirmation run that `make test` runs, and ngspice decks |
+| layout/ | the guard-ring assembly, the quad's floorplan and tiler, the ring check and the GDS and picture writers |
+| bench/ | the bank, release, startup and regeneration benches (Tcl command benches that signoff runs), the noise-sizing check, the confirmation run and the extracted quad's bench that `make test` runs, and ngspice decks |
 | signoff/ | sro.toml, the locked limits and the pending list |
 | doc/ | cells.rst, tables.rst, sizing.rst, netlist.rst, sensitivity.rst, design_review.rst and figures/ |
 | tests/ | the tests (`make test`), cases/, fixtures/ and faults/ |
