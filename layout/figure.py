@@ -14,7 +14,10 @@ def main(gds, cell, png, width):
     # the kit's layer colours, every level of the hierarchy, the whole cell in view
     view = lay.LayoutView()
     view.load_layout(gds, True)
-    layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    if not os.environ.get("PDK_ROOT"):
+        print("figure: PDK_ROOT is not set")
+        return 1
+    layers = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
     if not os.path.isfile(layers):
         print(f"figure: the kit's layer properties {layers} are missing")
         return 1

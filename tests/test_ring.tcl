@@ -1,7 +1,7 @@
 # Guard-ring continuity of the drawn quad, its variants and the guard_ring_drop fault
 
 set ring_python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
-set ring_magicrc [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech magic sky130A.magicrc]
+set ring_magicrc [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}] sky130A libs.tech magic sky130A.magicrc]
 set ring_drawn [file join $scratch drawn.gds]
 set ring_variants [file join $scratch variants]
 set ring_side sro_core_quad_ring_x
