@@ -119,7 +119,7 @@ Second review
      - At QUENCH rise the tank common mode falls about 0.5 V into up to 32 pF of bank MIM. Stiff VSS holds cost the tail about 16 pC (50 ns of the SA window at 310 uA); weak ones let the on-units' switch nodes fall to about -0.5 V and forward-bias their junctions, every cycle.
      - costs sensitivity, risks junction forward bias
      - The gate of mim_unit's VSS hold devices is its own port, HOLD, apart from the switch gate EN, so the bank can turn the VSS holds off while QUENCH is low and the capacitors keep their on-state charge between cycles. The settling is budgeted with the whole bank on.
-     - The netlist gates each bank bit's HOLD by QON, a transmission gate from CODE[k] that is pulled to VSS while QUENCH is low or PD is high, so the holds are off in the off-time and the bank keeps its charge. HOLD0 follows QON within 2.2 ns at fs, 125 C and 2.0 ns at ss, -40 C (tests/test_netlist.tcl). The engine's settling budget and the settling run of tests/test_sizing.tcl: 0.6 to 7.8 ns at 5.6 nH in the study after the repairs of the SR time, and at tt, 27 C two quench cycles of the 6.8 nH test design settle in 4.4 ns against the engine's 6.8 ns with the switch nodes at -0.044 V or above, while holds left on let them dip to -0.239 V (since the repairs of the SR time moved that design's quad, the engine's figure lies outside the test's 30 % and the case is a listed miss, miss:sizing_settle_tt27). The quad's tiler (step 5, first part) is built, the bank's is not yet. The regeneration bench found the other side of this choice: with QUENCH low an on-unit's switch nodes float, so after power-down or a long pause they sit near VDD and the first on-time sees an open bank for about 80 ns (the kicked tank rang at 425 MHz for its first 25 ns at tt, 27 C in a probe outside the repository). In periodic operation each on-time's holds bring the nodes back down, and the bench starts every on-time from that periodic charge (doc/sensitivity.rst). Whether the block may need a first cycle after PD before it receives is a question for attempt 2.
+     - The netlist gates each bank bit's HOLD by QON, a transmission gate from CODE[k] that is pulled to VSS while QUENCH is low or PD is high, so the holds are off in the off-time and the bank keeps its charge. HOLD0 follows QON within 2.2 ns at fs, 125 C and 2.0 ns at ss, -40 C (tests/test_netlist.tcl). The engine's settling budget and the settling run of tests/test_sizing.tcl: 0.6 to 7.8 ns at 5.6 nH in the study after the repairs of the SR time, and at tt, 27 C two quench cycles of the 6.8 nH test design settle in 3.35 ns against the engine's 3.53 ns with the switch nodes at -0.046 V or above, while holds left on let them dip to -0.266 V (test_sizing in the CI run at 8215bc1, where the drawn quad's area has moved that design's quad back to 96 fingers at L 0.3 um; with the 128 fingers at L 0.5 um that it carried before, the engine's 6.8 ns lay 54 % from the 4.4 ns of ngspice). The quad's tiler (step 5, first part) is built, the bank's is not yet. The regeneration bench found the other side of this choice: with QUENCH low an on-unit's switch nodes float, so after power-down or a long pause they sit near VDD and the first on-time sees an open bank for about 80 ns (the kicked tank rang at 425 MHz for its first 25 ns at tt, 27 C in a probe outside the repository). In periodic operation each on-time's holds bring the nodes back down, and the bench starts every on-time from that periodic charge (doc/sensitivity.rst). Whether the block may need a first cycle after PD before it receives is a question for attempt 2.
 
 Probe of the quad on the tank
 -----------------------------
