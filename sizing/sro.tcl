@@ -1262,12 +1262,22 @@ proc sro::bounded {data entry cap} {
 }
 
 # Return the drawn area of a quad as the tiler places it, its ring included
+#
+# Each quad is planned once, because the picks ask for the same few thousand
+# candidates' areas over and over.
 proc sro::quad_area {type pfets} {
-    lassign [lsearch -inline -index 0 [quad::types] $type] name length ratio
-    set nfets [expr {round($pfets * $ratio * [dict get $sro::pfet_finger w] / $sro::nfet_finger_width)}]
-    set plan [quad_plan::plan [dict create fingers $nfets w $sro::nfet_finger_width l $length] \
-        [dict merge $sro::pfet_finger [dict create fingers $pfets]]]
-    return [quad_plan::area $plan]
+    variable quad_areas
+    if {![info exists quad_areas]} {
+        set quad_areas [dict create]
+    }
+    if {![dict exists $quad_areas $type,$pfets]} {
+        lassign [lsearch -inline -index 0 [quad::types] $type] name length ratio
+        set nfets [expr {round($pfets * $ratio * [dict get $sro::pfet_finger w] / $sro::nfet_finger_width)}]
+        set plan [quad_plan::plan [dict create fingers $nfets w $sro::nfet_finger_width l $length] \
+            [dict merge $sro::pfet_finger [dict create fingers $pfets]]]
+        dict set quad_areas $type,$pfets [quad_plan::area $plan]
+    }
+    return [dict get $quad_areas $type,$pfets]
 }
 
 # Return the area left for the quad and its SA and SR legs by the rest of a design
