@@ -595,7 +595,7 @@ The engine chose 5.6 nH, the inductance that meets the most rows other than the 
 
 Every G0 carries a loop-resistance allowance of 20 mohm in series with the tank capacitance, which adds 99.2 uS at 5.6 nH (5.6 % of Gp). The tiler must hold the resistance of the tank straps, contacts and capacitor plates, summed around the loop from TANKP through the fixed array and back to TANKN, within that allowance. The bank's own switches are not part of it, because their loss is in the bank unit's figures.
 
-The 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 13.4 % of the least critical current. A step of 5 % would need 6 bits, which changes the port list. The block counts 156 devices after merging, against a budget of about 120.
+With the schematic quad the 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 13.4 % of the least critical current. With the drawn quad extracted in its place, whose drain junctions and wiring the engine does not carry, the critical current at fs, 125 C lies less than that margin below TRIM 15. A step of 5 % would need 6 bits, which changes the port list. The block counts 156 devices after merging, against a budget of about 120.
 
 The quad is picked by the rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within 30 mV of the closest tail, within the current and area rows" from 144 candidates (nfet length, nfet over pfet width, pfet fingers). The second pass sized 9 of them with the rest of their designs, each with its own SA and SR legs, before the rules took one whose design fits the area row: the drawn quad and its legs with their routing share take 7415 um2 of the 7457 um2 that the rest of the design leaves within 40000 um2. Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give.
 
