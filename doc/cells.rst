@@ -232,8 +232,8 @@ sro_core_quad passes drc, lvs and pex in ``signoff run signoff/sro.toml``. The f
 
 The drawn quad is 44 % larger than the sum of its leaf boxes, mostly for the spacing between fingers, the gate zone between rows and the ring and buses. Now that the engine takes the drawn area, the 5.6 nH design counts 39958 um2 against 39473 um2 before, and the pick of inductance, quad, legs and bank does not change.
 
-``make quad`` (bench/quad.tcl) reads the capacitances from the C elements of Magic's extraction (``signoff extract``, tt, 27 C) and drives the schematic and the extracted subcircuits with the engine's critical current at tt, 27 C in an ideal source on TAIL, the pins at plus and minus 0.5 mV from a floating common node, so the quad sets its own common mode (0.861 V). Gnet is the differential current's slope by central difference. The bench fails when the extracted Gnet lies more than 3 % from the schematic's in either direction, and when an input or a figure is missing or garbled. tests/test_quad.tcl holds the limit in both directions, the capacitance sums against a hand count and against an ngspice .ac run of the extracted R and C alone, and Gnet against a small-signal .ac run, each within 2 %.
+``make quad`` (bench/quad.tcl) reads the capacitances from the C elements of Magic's extraction (``signoff extract``, tt, 27 C), each pin's to VSS, VDD and TAIL; the table leaves out the capacitance from TANKP to TANKN. The bench drives the schematic and the extracted subcircuits with the engine's critical current at tt, 27 C in an ideal source on TAIL, the pins at plus and minus 0.5 mV from a floating common node, so the quad sets its own common mode (0.861 V). Gnet is the differential current's slope by central difference. The bench fails when the extracted Gnet lies more than 3 % from the schematic's in either direction, and when an input or a figure is missing or garbled. tests/test_quad.tcl holds the limit in both directions, the capacitance sums against a hand count and against an ngspice .ac run of the extracted R and C alone, and Gnet against a small-signal .ac run, each within 2 %.
 
 The critical current is where the engine's net Gm reaches G0, and at tt, 27 C that is 226.6 uA times 9.26 mS/mA, 2.098 mS, 0.5 % above the schematic's Gnet. The pins' balance comes from the floorplan: the tracks over each row put the source between the two drains, each pair of rows puts one drain track next to its tap and the other next to its gates, and the gate jogs alternate between the devices. Extractions of earlier draws, not kept, measured 665 against 618 fF to TAIL with the pfets above the nfets and the source track beside one drain track only, and 151.0 against 132.7 fF to VSS with the gate jogs on one device only.
 
-The quad is a shunt element on the tank, so its wiring does not add to the loop resistance that the engine allows for. Its own resistance shows in the extracted Gnet. The tank buses are metal3, 75.6 um long and 1.5 um wide, and the top assembly is to strap them from above along their length.
+The quad is a shunt element on the tank, so its wiring does not add to the loop resistance that the engine allows for. Gnet is a DC figure, so it does not show the loss that the drawn quad's wiring adds at 403.5 MHz. The tank buses are metal3, 75.6 um long and 1.5 um wide, and the top assembly is to strap them from above along their length.

@@ -233,7 +233,7 @@ Review of the revised plan (third round)
      - The tank loss had no allowance for on-chip series resistance. At 5.6 nH each 36 mohm of strap or contact adds 10 % to G0, and at ff, 125 C 43 mohm moves the current over the row.
      - blocks current after extraction
      - A loop-resistance allowance in the engine's G0, the fixed array next to the pins, tank straps as parallel metal4 and metal5 plates, full contact arrays, and the extracted passive tank's decay held against the engine's G0.
-     - The engine carries 20 mohm in every G0, which adds 99.2 uS at 5.6 nH (5.6 % of Gp), and doc/sizing.rst states it for the tiler to meet. With it the largest predicted current is 143.3 uA at ff, 125 C, against 139.8 uA without (case "sizing loop allowance by hand" of tests/test_sizing.tcl holds r / (w0 L)^2). The quad's tiler keeps sro_core_quad out of the tank loop: it is a shunt element on the pins, whose tank buses are metal3 along its top and bottom edge (75.6 x 1.5 um) for the top assembly to strap from above. Its own wiring shows in Gnet, and the extracted quad's is 0.04 % below the schematic's at the engine's critical current at tt, 27 C (``make quad``, doc/cells.rst). The extracted passive-tank decay comes with the bank's tiler (step 5, second part).
+     - The engine carries 20 mohm in every G0, which adds 99.2 uS at 5.6 nH (5.6 % of Gp), and doc/sizing.rst states it for the tiler to meet. With it the largest predicted current is 143.3 uA at ff, 125 C, against 139.8 uA without (case "sizing loop allowance by hand" of tests/test_sizing.tcl holds r / (w0 L)^2). The quad's tiler keeps sro_core_quad out of the tank loop: it is a shunt element on the pins, whose tank buses are metal3 along its top and bottom edge (75.6 x 1.5 um) for the top assembly to strap from above. The extracted quad's Gnet is 0.04 % below the schematic's at the engine's critical current at tt, 27 C (``make quad``, doc/cells.rst), but it is a DC figure and does not show the loss that the drawn quad's wiring adds at 403.5 MHz. The extracted passive-tank decay comes with the bank's tiler (step 5, second part).
    * - V3
      - A stacked fixed array with its metal3 plate on one pin puts about 70 fF more on that pin, and the common-mode fall at QUENCH rise then kicks the tank by 56 to 140 uV, as much as the input builds, and corrupts the kicked run.
      - blocks sensitivity after extraction
