@@ -256,7 +256,7 @@ What the measurement shows:
 - **The SA current is not steady.** When QUENCH rises, the mirror legs' drains leave 0 V and their gate charge, about 0.83 fC a unit, kicks the mirror gate up. The reference's diode unit (33.7 uS) then restores the gate with a time constant near 105 ns. At tt, 27 C with TRIM 7 the SA current lies 50 % above its settled value 10 ns after QUENCH rise, 19 % at 100 ns and 8 % at 190 ns, and at tt, 125 C with TRIM 13 84 %, 33 % and 15 %. The SR leg kicks the gate again at REGEN rise. The engine assumes a steady SA current after a few ns. The kept code and the current show the difference more than the ratio does. The search compares envelopes at 80 and 190 ns, after the largest swing.
 - **The gain loop keeps other codes than the engine.** The kept TRIM lies below the engine's by one to four codes at 11 points and above it by one at ss, -40 C, as the excess SA current that lasts into the compare window would make it: the tank grows at codes that the engine holds below critical.
 - **The SR step is weak at the slow and cold corners.** At ss, -40 C the ON envelope ends at 4.7 mV, against 25.7 mV at tt, 27 C, with a gain of 6.1 from the kick to the end, because the tail leaves the mirror unit's headroom at the SR current (miss:sizing_tail_headroom).
-- **Mismatch kicks the tank.** In the mismatch samples the no-input run ends at up to 15.5 mV, against 0.7 mV at the least, because the common-mode fall at QUENCH rise meets unequal device capacitances on the two pins. D then sets OFF, and the ratio falls to 1.13 at the worst sample.
+- **Mismatch kicks the tank.** In the mismatch samples the no-input run ends at up to 15.5 mV, against 0.7 mV at the least, because the common-mode fall at QUENCH rise meets unequal device capacitances on the two pins. D then sets OFF, and the ratio falls to 1.13 at the worst sample. These figures, and those of the resized quad below, overstate the mismatch: the netlist writes each merged group of fingers or mirror units as one leaf device inside an instance with a multiplier, so the kit, which scales a device's mismatch by 1/sqrt(l w mult), draws one mismatch for the whole group at the size of a single finger.
 - **The halved quad fails at every point, as does the intact one.** It reads 1.36 (ff, 125 C) to 8.79 (tt, -40 C), lower than the intact quad at 11 points and higher by at most 2 % at tt, -40 and 125 C, ss, -40 C and fs, -40 C. At the ff and sf points, where the MIM is low, it loses half the quad's capacitance and the bank runs out (code 15), and the ratio falls to 1.36 to 1.79. signoff counts no catch, because the row fails without the fault too.
 
 The figures of the SA current and its causes come from a schematic probe outside the repository, which held the mirror gate on an ideal source or split the gate line to separate the causes. The same probe tried repairs on copies of the netlist. A fourfold reference current with a charge-cancelling capacitor on the gate, switched with QUENCH and weighted by TRIM, held the SA current within 4 % at 10 ns and 1.1 % from 50 ns on at tt, 27 C and 125 C, fs, 125 C and ss, -40 C, for 6 uA more with QUENCH low, about 113 um2 of gate and 35 devices, and its TRIM switches leaked 8 uA in the SA state at fs, 125 C. It moved the kept TRIM to within one code of the engine's at tt, 27 C and 125 C, but changed the ratio there by less than 2 % (on the bench before its input was moved by the step error). A MOS capacitor alone on the gate slowed the bias beyond the startup row.
