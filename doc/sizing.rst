@@ -373,6 +373,7 @@ Limits of the engine
 ~~~~~~~~~~~~~~~~~~~~
 
 * The quad is characterised on an ideal tail, so a tail node below the mirror's headroom shows as a negative margin and is not simulated with the real mirror. The netlist's tail switch (doc/netlist.rst) drops a few mV more at the SR current, which the margins leave out. tests/test_sizing_regen.tcl holds the SR margin to a schematic .op of the block with its own mirror: at ff, 125 C (294 mV) the .op carries 608.4 uA against the engine's 606.4 uA and its tail gives a margin of 295 mV, and at sf, -40 C (-269 mV) it carries 305.1 of the 380.1 uA that the prediction assumes (80 %).
+* The quad is characterised as its schematic, whose devices carry no drain junctions (the kit sets ad, as, pd and ps to 0 and the netlist gives none) and no wiring. With the drawn quad extracted in its place, the critical current at fs, 125 C lies less than the TRIM's 5 % margin below TRIM 15.
 * The average current takes the bias reference's VDD current and the legs. The leakage of the enable logic, about 2 uA at fs and ff, 125 C with QUENCH low in the netlist, is left out.
 * The noise of the whole window is taken at the SA current, and the SR step is taken as linear. The offset is held at its SA-state value through regeneration, while the tank moves toward its free-running frequency, which makes the ratio slightly optimistic.
 * The quad's area is the box that the tiler draws (layout/quad_plan.tcl places every finger, track, strap, bus and the guard ring, and ``make layout`` draws from the same plan), so every candidate counts the quad as drawn. The other parts are the sum of the drawn leaf cells' boxes, the bank units widened with their MIM and switch, and 30 % for routing over them. The drawn quad carries no routing share, because its wiring is drawn; the wiring between the sub-cells is still an estimate until the top assembly is drawn, and the choice of inductance can turn on it. At 5.6 nH the drawn quad takes 5054 um2 against the 3514 um2 that the leaf boxes gave (4568 um2 with their routing share), and the design's area goes from 39473 to 39958 um2.
@@ -595,7 +596,7 @@ The engine chose 5.6 nH, the inductance that meets the most rows other than the 
 
 Every G0 carries a loop-resistance allowance of 20 mohm in series with the tank capacitance, which adds 99.2 uS at 5.6 nH (5.6 % of Gp). The tiler must hold the resistance of the tank straps, contacts and capacitor plates, summed around the loop from TANKP through the fixed array and back to TANKN, within that allowance. The bank's own switches are not part of it, because their loss is in the bank unit's figures.
 
-With the schematic quad the 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 13.4 % of the least critical current. With the drawn quad extracted in its place, whose drain junctions and wiring the engine does not carry, the critical current at fs, 125 C lies less than that margin below TRIM 15. A step of 5 % would need 6 bits, which changes the port list. The block counts 156 devices after merging, against a budget of about 120.
+With the schematic quad the 4-bit TRIM spans the critical current of every point with a 5 % margin at both ends, so its step is 13.4 % of the least critical current. A step of 5 % would need 6 bits, which changes the port list. The block counts 156 devices after merging, against a budget of about 120.
 
 The quad is picked by the rule "no quad keeps the tail in saturation at every point, so the largest worst (Gm/I)/F among those within 30 mV of the closest tail, within the current and area rows" from 144 candidates (nfet length, nfet over pfet width, pfet fingers). The second pass sized 9 of them with the rest of their designs, each with its own SA and SR legs, before the rules took one whose design fits the area row: the drawn quad and its legs with their routing share take 7415 um2 of the 7457 um2 that the rest of the design leaves within 40000 um2. Its net Gm/I is the simulated one, less the output conductance. The column from the tables reads gm/ID at VDS 0.2 V, the lowest the tables hold, while the pfet sits at VSD = VSG. The last two columns show what a quad sized for each point alone would gain, which is what a pfet pair in segments selected per corner could give.
 
